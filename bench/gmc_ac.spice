@@ -29,7 +29,7 @@ rrangeb range_b_source rng_b 1k
 vshaper shaper_source va dc 0 ac 1
 rshaper shaper_source sh 1k
 
-xintegrator sh va vb s1 s2 vbn vcn vbp vcp rng rng_b integrator_vdd vss integrator
+xintegrator sh va vb s1 s1 s2 s2 restore restore vbn vcn vbp vcp rng rng_b integrator_vdd vss integrator
 
 .control
 set num_threads=1
@@ -39,7 +39,7 @@ op
 let current_ua=i(vmeter)*1e6
 let s1_offset_mv=(v(s1)-v(va))*1000
 let s2_offset_mv=(v(s2)-v(vb))*1000
-let restore_mv=(v(xintegrator.restore)-v(va))*1000
+let restore_mv=(v(restore)-v(va))*1000
 echo "current_ua = $&current_ua"
 echo "s1_offset_mv = $&s1_offset_mv"
 echo "s2_offset_mv = $&s2_offset_mv"

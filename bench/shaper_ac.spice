@@ -23,7 +23,7 @@ ileak 0 in 100p
 xbias iref va vgf vb vbn vcn vbp vcp vbn_back vcn_back vbp_back rng rng_b replica replica vdd vss bias
 xcsa in amp amp pz va vgf vbn vcn vbp vcp rng rng_b vdd vss csa
 xshaper pz sh sh va vbn vcn vbp vcp rng rng_b vdd vss shaper
-xintegrator sh va vb s1 s2 vbn_back vcn_back vbp_back vcp rng rng_b vdd vss integrator
+xintegrator sh va vb s1 s1 s2 s2 restore restore vbn_back vcn_back vbp_back vcp rng rng_b vdd vss integrator
 
 * wire loads between blocks
 cwire_va va vss 50f

@@ -111,11 +111,39 @@ xfeedback_cap1 in fb_range sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xfeedback_cap2 in fb_range sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xfeedback_cap3 in fb_range sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
-* pole-zero capacitor, 800 fF units
-xpole_zero_cap pz amp sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
-xpole_zero_cap1 pz amp_range sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
-xpole_zero_cap2 pz amp_range sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
-xpole_zero_cap3 pz amp_range sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
+* pole-zero capacitor, eight feedback units for each feedback unit, so N is a count of equal units
+xpole_zero_cap1 pz amp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xpole_zero_cap2 pz amp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xpole_zero_cap3 pz amp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xpole_zero_cap4 pz amp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xpole_zero_cap5 pz amp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xpole_zero_cap6 pz amp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xpole_zero_cap7 pz amp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xpole_zero_cap8 pz amp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xpole_zero_cap9 pz amp_range sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xpole_zero_cap10 pz amp_range sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xpole_zero_cap11 pz amp_range sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xpole_zero_cap12 pz amp_range sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xpole_zero_cap13 pz amp_range sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xpole_zero_cap14 pz amp_range sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xpole_zero_cap15 pz amp_range sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xpole_zero_cap16 pz amp_range sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xpole_zero_cap17 pz amp_range sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xpole_zero_cap18 pz amp_range sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xpole_zero_cap19 pz amp_range sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xpole_zero_cap20 pz amp_range sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xpole_zero_cap21 pz amp_range sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xpole_zero_cap22 pz amp_range sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xpole_zero_cap23 pz amp_range sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xpole_zero_cap24 pz amp_range sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xpole_zero_cap25 pz amp_range sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xpole_zero_cap26 pz amp_range sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xpole_zero_cap27 pz amp_range sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xpole_zero_cap28 pz amp_range sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xpole_zero_cap29 pz amp_range sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xpole_zero_cap30 pz amp_range sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xpole_zero_cap31 pz amp_range sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xpole_zero_cap32 pz amp_range sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
 * Range switches are low-vt because standard devices reach 100 kohm at ss_cold with va at 0.9 V.
 * Each is sized for under 3 ns with its bank at ss_cold, and closes on the 2 us range.

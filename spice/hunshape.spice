@@ -3,7 +3,7 @@
 xbias iref va vgf vb vbn vcn vbp vcp vbn_back vcn_back vbp_back rng rng_b replica replica vdd vss bias
 xcsa in amp amp pz va vgf vbn vcn vbp vcp rng rng_b vdd vss csa
 xshaper pz sh sh va vbn vcn vbp vcp rng rng_b vdd vss shaper
-xintegrator sh va vb s1 s2 vbn_back vcn_back vbp_back vcp rng rng_b vdd vss integrator
+xintegrator sh va vb s1 s1 s2 s2 restore restore vbn_back vcn_back vbp_back vcp rng rng_b vdd vss integrator
 xbuffer s2 out vbn_back vdd vss buffer
 
 * wire loads of the long lines between blocks

@@ -1,24 +1,24 @@
-.subckt integrator sh va vb s1 s2 vbn vcn vbp vcp rng rng_b vdd vss
+.subckt integrator sh va vb s1 s1_fb s2 s2_fb restore restore_fb vbn vcn vbp vcp rng rng_b vdd vss
 
 * level shifts and attenuators
 * Eight attenuators in parallel cut the strings' and followers' noise power at the first stage input to an eighth,
 * which keeps the 0.5 us range's ENC under its limit.
-xshaperatten1 sh restore sh_wide sh_narrow sh_base vbn vdd vss attenuator
-xshaperatten2 sh restore sh_wide sh_narrow sh_base vbn vdd vss attenuator
-xshaperatten3 sh restore sh_wide sh_narrow sh_base vbn vdd vss attenuator
-xshaperatten4 sh restore sh_wide sh_narrow sh_base vbn vdd vss attenuator
-xshaperatten5 sh restore sh_wide sh_narrow sh_base vbn vdd vss attenuator
-xshaperatten6 sh restore sh_wide sh_narrow sh_base vbn vdd vss attenuator
-xshaperatten7 sh restore sh_wide sh_narrow sh_base vbn vdd vss attenuator
-xshaperatten8 sh restore sh_wide sh_narrow sh_base vbn vdd vss attenuator
+xshaperatten1 sh restore_fb sh_wide sh_narrow sh_base vbn vdd vss attenuator
+xshaperatten2 sh restore_fb sh_wide sh_narrow sh_base vbn vdd vss attenuator
+xshaperatten3 sh restore_fb sh_wide sh_narrow sh_base vbn vdd vss attenuator
+xshaperatten4 sh restore_fb sh_wide sh_narrow sh_base vbn vdd vss attenuator
+xshaperatten5 sh restore_fb sh_wide sh_narrow sh_base vbn vdd vss attenuator
+xshaperatten6 sh restore_fb sh_wide sh_narrow sh_base vbn vdd vss attenuator
+xshaperatten7 sh restore_fb sh_wide sh_narrow sh_base vbn vdd vss attenuator
+xshaperatten8 sh restore_fb sh_wide sh_narrow sh_base vbn vdd vss attenuator
 
 * Four attenuators in parallel keep the pole of the first load set's taps short.
-xfirstatten1 s1 va s1_wide s1_narrow s1_base vbn vdd vss attenuator
-xfirstatten2 s1 va s1_wide s1_narrow s1_base vbn vdd vss attenuator
-xfirstatten3 s1 va s1_wide s1_narrow s1_base vbn vdd vss attenuator
-xfirstatten4 s1 va s1_wide s1_narrow s1_base vbn vdd vss attenuator
+xfirstatten1 s1_fb va s1_wide s1_narrow s1_base vbn vdd vss attenuator
+xfirstatten2 s1_fb va s1_wide s1_narrow s1_base vbn vdd vss attenuator
+xfirstatten3 s1_fb va s1_wide s1_narrow s1_base vbn vdd vss attenuator
+xfirstatten4 s1_fb va s1_wide s1_narrow s1_base vbn vdd vss attenuator
 
-xsecondatten s2 vb s2_wide s2_narrow s2_base vbn vdd vss attenuator
+xsecondatten s2_fb vb s2_wide s2_narrow s2_base vbn vdd vss attenuator
 
 * first stage input set
 xfirstinput1 sh_wide sh_base s1 vdd vss vbp vcn vdd vss ota
