@@ -15,6 +15,7 @@ hunshape pulse: 40,000 then 4,000 electrons through a 3 pF sensor
 .csparam tstop={tstop}
 .csparam tmax={tpeak/200}
 .csparam tfirst={tfirst}
+.csparam tsecond={tsecond}
 
 * supply and reference
 vdd vdd 0 {vdd}
@@ -38,7 +39,7 @@ xload out vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 
 .control
 set num_threads=1
-save v(vdd) v(out) v(qstep) v(in) v(xdut.va) v(xdut.s2) v(xdut.amp)
+save v(vdd) v(out) v(qstep) v(in) v(xdut.va) v(xdut.amp) v(xdut.sh) v(xdut.s1) v(xdut.s2)
 tran 1n $&tstop 0 $&tmax
 
 set wr_singlescale
@@ -57,5 +58,22 @@ let amp_drop_mv = 1000*(v(in)[0] - amp_rest)
 echo "inva_mv = $&inva_mv"
 echo "s2_headroom_mv = $&s2_headroom_mv"
 echo "amp_below_in_mv = $&amp_drop_mv"
+
+* each stage's excursion for both charges
+* amp and s1 fall and sh and s2 rise. Each measure has its own name, because a failed measure keeps an old value.
+foreach node amp sh s1 s2
+  meas tran rest_first_$node find v(xdut.$node) at=$&tfirst
+  meas tran rest_second_$node find v(xdut.$node) at=$&tsecond
+  meas tran high_first_$node max v(xdut.$node) from=$&tfirst to=$&tsecond
+  meas tran low_first_$node min v(xdut.$node) from=$&tfirst to=$&tsecond
+  meas tran high_second_$node max v(xdut.$node) from=$&tsecond to=$&tstop
+  meas tran low_second_$node min v(xdut.$node) from=$&tsecond to=$&tstop
+  let swing_first = max(high_first_$node - rest_first_$node, rest_first_$node - low_first_$node)
+  let swing_second = max(high_second_$node - rest_second_$node, rest_second_$node - low_second_$node)
+  let swing_mv = 1000*swing_first
+  let stage_ratio = 10*swing_second/swing_first
+  echo {$node}_40k_mv = $&swing_mv
+  echo {$node}_ratio = $&stage_ratio
+end
 .endc
 .end
