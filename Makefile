@@ -2,12 +2,16 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PULSE_DIR := build/signoff/hunshape.sim.pulse/spec/pulse
 
-.PHONY: all pulse test unit signoff clean
+.PHONY: all plotter pulse test unit signoff clean
 
 all: pulse
 
+# gnuplot from the distribution, installed on first use
+plotter:
+	command -v gnuplot >/dev/null || { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends gnuplot-nox >/dev/null; }
+
 # the chain's pulse at typical on both ranges
-pulse:
+pulse: plotter
 	$(SIGNOFF) sim signoff/hunshape.toml pulse --corner tt --samples 0
 	mkdir -p build/pulse
 	cp $(PULSE_DIR)/tt_rng_0/pulse.dat build/pulse/rng0.dat

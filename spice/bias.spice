@@ -52,7 +52,9 @@ xdiode_back_bp back_bp_gate back_bp_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2
 xsource_back_bn back_bn_gate back_bp_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_back_bn back_bn_gate back_bn_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsource_back_cn back_cn_gate back_bp_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdiode_back_cn back_cn_gate back_cn_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdiode_back_cn back_cn_gate back_cn_gate back_cn_source vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The transconductor mirrors stand on poly degeneration, so the cascode line stands on the same poly drop.
+xdegeneration_back_cn back_cn_source vss vss sky130_fd_pr__res_high_po w=0.35 l=75 $ 2 uA here drops what 0.3 uA drops on 500 um
 
 * back-end filters, 1 Mohm and 2 pF
 xfilter_back_bp back_bp_gate vbp_back vss sky130_fd_pr__res_high_po w=0.35 l=1000

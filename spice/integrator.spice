@@ -21,6 +21,8 @@ xfirstatten4 s1_fb va s1_wide s1_narrow s1_base vbn vdd vss attenuator
 xsecondatten s2_fb vb s2_wide s2_narrow s2_base vbn vdd vss attenuator
 
 * first stage input set
+* The shaper now gives twice the signal, so stage 1 needs a gain of two. It keeps four input units against two load
+* units, twice the gain's count, because at equal gain more units make less noise per unit of signal.
 xfirstinput1 sh_wide sh_base s1 vdd vss vbp vcn vdd vss ota
 xfirstinput2 sh_wide sh_base s1 vdd vss vbp vcn vdd vss ota
 xfirstinput3 sh_wide sh_base s1 vdd vss vbp vcn vdd vss ota
@@ -40,9 +42,13 @@ xfirstinput16 sh_wide sh_base s1 rng rng_b vbp vcn vdd vss ota
 
 * first stage load set
 xfirstload1 s1_wide s1_base s1 vdd vss vbp vcn vdd vss ota
-xfirstload2 s1_wide s1_base s1 rng rng_b vbp vcn vdd vss ota
+xfirstload2 s1_wide s1_base s1 vdd vss vbp vcn vdd vss ota
 xfirstload3 s1_wide s1_base s1 rng rng_b vbp vcn vdd vss ota
 xfirstload4 s1_wide s1_base s1 rng rng_b vbp vcn vdd vss ota
+xfirstload5 s1_wide s1_base s1 rng rng_b vbp vcn vdd vss ota
+xfirstload6 s1_wide s1_base s1 rng rng_b vbp vcn vdd vss ota
+xfirstload7 s1_wide s1_base s1 rng rng_b vbp vcn vdd vss ota
+xfirstload8 s1_wide s1_base s1 rng rng_b vbp vcn vdd vss ota
 
 * second stage input set
 xsecondinput1 s1_wide s1_base s2 vdd vss vbp vcn vdd vss ota
@@ -100,10 +106,12 @@ xrestorecap3 restore va sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xrestorecap4 restore va sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * integrating capacitors
-xfirstcap1 s1 vss sky130_fd_pr__cap_mim_m3_1 w=21.41 l=21.41 $ 0.93 pF each, the peaking time centred in its window over the corners
-xfirstcap2 s1 vss sky130_fd_pr__cap_mim_m3_1 w=21.41 l=21.41
-xsecondcap1 s2 vss sky130_fd_pr__cap_mim_m3_1 w=21.41 l=21.41
-xsecondcap2 s2 vss sky130_fd_pr__cap_mim_m3_1 w=21.41 l=21.41
+xfirstcap1 s1 vss sky130_fd_pr__cap_mim_m3_1 w=20.98 l=20.98 $ 0.89 pF each, the peaking time centred in its window over the corners
+xfirstcap2 s1 vss sky130_fd_pr__cap_mim_m3_1 w=20.98 l=20.98
+xfirstcap3 s1 vss sky130_fd_pr__cap_mim_m3_1 w=20.98 l=20.98 $ stage 1 has twice the load units, so twice the capacitance
+xfirstcap4 s1 vss sky130_fd_pr__cap_mim_m3_1 w=20.98 l=20.98
+xsecondcap1 s2 vss sky130_fd_pr__cap_mim_m3_1 w=20.98 l=20.98
+xsecondcap2 s2 vss sky130_fd_pr__cap_mim_m3_1 w=20.98 l=20.98
 cwire_s1 s1 vss 20f
 cwire_s2 s2 vss 20f
 

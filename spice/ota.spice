@@ -33,13 +33,13 @@ xfold foldlow left foldsource vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.2
 xfolddegeneration foldsource vss vss sky130_fd_pr__res_high_po w=0.35 l=500
 xfoldcascode up vcn foldlow vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xupper up up uppersource vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ standard Vt for output resistance and matching, short for a fast fold
-xupperdegeneration uppersource vdd vdd sky130_fd_pr__res_high_po w=0.35 l=500 $ matched to the NMOS ones, same drop and noise share
+xupperdegeneration uppersource vdd vdd sky130_fd_pr__res_high_po w=0.35 l=250 $ half the NMOS drop, for the stage-2 swing at 1.62 V
 
 * output source, twice the left branch
 xsource1 out up sourcesource1 vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsource2 out up sourcesource2 vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsourcedegeneration1 sourcesource1 vdd vdd sky130_fd_pr__res_high_po w=0.35 l=500
-xsourcedegeneration2 sourcesource2 vdd vdd sky130_fd_pr__res_high_po w=0.35 l=500
+xsourcedegeneration1 sourcesource1 vdd vdd sky130_fd_pr__res_high_po w=0.35 l=250
+xsourcedegeneration2 sourcesource2 vdd vdd sky130_fd_pr__res_high_po w=0.35 l=250
 
 * disabled unit, mirrors held off
 xclampleft left en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, off while enabled
