@@ -91,11 +91,17 @@ Integrator offset
 
 Transconductor linearity after degeneration
    The degenerated mirrors raised ``ota_dc``'s errors from 1.4 % to 2.15 % at 135 mV, over the review's 2 %,
-   since the pair's drains now swing more with current. Not fixed yet; see the pending list.
+   since the pair's drains now swing more with current. Not fixed; see the pending list.
 
 Stage-2 compression at ss_hot
-   At ss_hot the 40,000 electron pulse is 10 % smaller than ten times the 4,000 electron pulse, with stage 1
-   slightly expanding and stage 2 compressing. Not fixed yet; it holds the 0.5 us amplitude near its limit.
+   At ss_hot the 40,000 electron pulse was 10 % smaller than ten times the 4,000 electron pulse, and the same
+   chain at 1.98 V showed none. Operating points taken at the peak of ``s2`` showed each transconductor's mirror
+   outputs (``xfold``, ``xsink1``) 10 to 20 mV from saturation at rest and in triode at the peak, because
+   ``vcn_back`` ignored the 0.15 V that the poly degeneration lifts the mirrors' sources, and the PMOS
+   degeneration took 0.19 V of the stage-2 swing at 1.62 V. The ``vcn_back`` diode now stands on a
+   res_high_po resistor with the mirrors' drop, which moves with them over the corners, and the PMOS
+   degeneration is half the NMOS one. The ratio at ss_hot fell from 1.107 to 1.042 on the 0.5 us range, and
+   the peak rose from 236.6 to 267.9 mV.
 
 Folded sink noise
    The CSA's L=2 sink made up to half of the front end's noise power at ss_hot, most of it 1/f. The sink is
@@ -112,7 +118,11 @@ Pole-zero bank ties
 Peaking time late in its window
    Amplifier and mirror delays put the chain's peaking time at 2097 ns and 577 ns at tt, so ss_hot reached
    2666 ns and 724 ns. Rs and the integrating capacitors were cut by 7 %, and the 0.5 us section of Rs a further
-   12 %, giving 2497 ns and 674 ns at ss_hot. The 0.5 us range still misses; see the pending list.
+   12 %, giving 2497 ns and 674 ns at ss_hot, still late on the 0.5 us range. Block runs (``gmc_ac``,
+   ``shaper_ac``) then showed that C / Gm does not follow the MIM alone: it rises 21 to 26 % at ss_hot, because
+   the units' Gm falls by 6 to 11 % there. With that spread measured, Rs was cut a further 12 % and the
+   integrating capacitors 4 %, which puts both ranges near the middle of their windows (2241 and 597 ns at
+   ss_hot, 1606 and 444 ns at ff_cold).
 
 Buffer follower with its body on its source
    Tying the follower's body to its source, to win the 0.1 V of body effect for stage-2 headroom, raised the
@@ -122,3 +132,9 @@ Buffer follower with its body on its source
 ENC on the 0.5 us range at its limit
    The whole chain gave 401.4 e at ss_hot on the 0.5 us range, against 400 e; the four attenuators on the shaper
    output made 16 % of the noise power. Eight attenuators in parallel halve that share, for 385 e, at 7 uA more.
+
+ENC on the 2 us range over its limit
+   The chain gave 328 e at ss_hot on the 2 us range against 300 e; the integrator's first stage made 38 % of the
+   output noise power, Mf 12 % and Rs 10 %. The shaper's Cs was halved and Rs doubled on narrow poly, so the
+   shaper gives twice the signal ahead of the integrator and Rs makes half the noise current, and stage 1 takes
+   a gain of two from four input units against two load units on twice the capacitance. ENC fell to 263 e.
