@@ -1,25 +1,36 @@
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PULSE_DIR := build/signoff/hunshape.sim.pulse/spec/pulse
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 
-.PHONY: all pulse test unit signoff clean
+.PHONY: all pulse layout picture test unit signoff clean
 
 all: pulse
 
-# the chain's pulse at typical on both ranges
-pulse:
+# the chain's pulse at typical on both ranges, with the extracted core
+pulse: layout
 	$(SIGNOFF) sim signoff/hunshape.toml pulse --corner tt --samples 0
 	mkdir -p build/pulse
 	cp $(PULSE_DIR)/tt_rng_0/pulse.dat build/pulse/rng0.dat
 	cp $(PULSE_DIR)/tt_rng_1/pulse.dat build/pulse/rng1.dat
 	gnuplot doc/pulse.gp
 
+# the drawn core; Magic goes on after an error in a script, so the GDS that the script writes last is the proof
+layout:
+	rm -f build/layout/csa.gds
+	$(MAGIC) layout/csa.tcl </dev/null
+	test -s build/layout/csa.gds
+
+picture: layout
+	$(PYTHON_EXE) layout/picture.py build/layout/csa.gds doc/csa_layout.png
+
 test: unit signoff
 
 unit:
 	tclsh tests/all.tcl
 
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 clean:

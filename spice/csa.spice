@@ -159,9 +159,4 @@ xfeedback_tie_p fb_range rng_b va vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=
 xpole_zero_tie_n amp_range rng va vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpole_zero_tie_p amp_range rng_b va vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-cwire_in in vss 20f
-cwire_amp amp vss 20f
-cwire_fb fb vss 10f
-cwire_pz pz vss 20f
-cwire_vgf vgf vss 10f
 .ends csa

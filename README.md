@@ -36,7 +36,7 @@ divider. A low-threshold source follower drives the sampling capacitor. All bias
 
 ## Results
 
-Every figure comes from the schematic (no layout is extracted yet) and from one run of
+Every figure in the table comes from the schematic, before the core was drawn, and from one run of
 `signoff run signoff/hunshape.toml` over the five corners (tt; ss at 1.62 V and 0 or 70 C; ff at 1.98 V and
 0 or 70 C) and 20 fixed-seed mismatch samples. The worst case is given with its corner; rows that are not met
 are listed with their reasons in `signoff/pending`.
@@ -72,7 +72,34 @@ the input (project rows, at most 2 %) is 2.15 % at 135 mV and 2.13 % at 353 mV a
 
 ![output pulse at tt on both ranges](doc/pulse.png)
 
-The plot is made by `make pulse` from the schematic at tt.
+The plot is made by `make pulse` at tt, with the extracted core.
+
+## Layout
+
+The core, the `csa` subcircuit, is drawn by `layout/csa.tcl` in Magic from the kit's device generators, and
+`make layout` writes it to `build/layout/csa.gds`. Mf sits in the middle of a 3 x 3 array of W=8 L=1 units with
+the eight Mpz units around it and shorted dummies at both ends of each row. The Cf bank (1 fixed and 3
+switched units) and the Cpz bank (8 fixed and 24 switched) share one 6 x 6 array of 6.92 um MIM units, with
+Cf's four units in the middle and the fixed Cpz units around them, so that each bank is centred on the array.
+The other devices are multi-finger devices of the schematic's unit width and length. Every net meets on a
+vertical metal 3 trunk at the left edge, where `in` runs between the `vss` and `vdd` trunks.
+
+`signoff run signoff/csa.toml` checks DRC, LVS and extraction and the loop's phase margin with a 1 pF sensor
+on the extracted core, and `signoff/hunshape.toml` simulates the extracted core in every chain bench.
+
+| figure | value |
+|---|---|
+| area | 22,292 um2 |
+| extracted wiring capacitance | 1,371 fF |
+| phase margin, 1 pF sensor, worst | 84.8 deg (ss_cold, 2 us) |
+
+At tt the extracted chain gives 305.0 mV peaking at 1962 ns with 0.49 % undershoot on the 2 us range, and
+289.9 mV at 535 ns with 0.09 % on the 0.5 us range, against 307.8 mV, 1957 ns and 0.51 %, and
+297.0 mV, 528 ns and 0.12 % from the schematic.
+
+![layout of the core](doc/csa_layout.png)
+
+The picture is made by `make picture` with KLayout's Python module (`$PYTHON_EXE`).
 
 ## Use
 
@@ -88,7 +115,7 @@ The tests run the measurement code's tcltest suite and then `signoff run` on eac
 `signoff` is a required tool; it judges every row of the specification over the corners and mismatch
 samples and prints its verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 item that failed is listed in `signoff/pending`, the list of what is not met or not built yet, which CI prints.
-ngspice, tclsh and the SKY130 kit under `$PDK_ROOT` are needed too.
+ngspice, tclsh, Magic, netgen and the SKY130 kit under `$PDK_ROOT` are needed too.
 
 ## Files
 
@@ -97,6 +124,7 @@ ngspice, tclsh and the SKY130 kit under `$PDK_ROOT` are needed too.
 | `spice/` | one subcircuit a block: `bias`, `csa`, `shaper`, `ota`, `attenuator`, `integrator`, `buffer`, and the top cell `hunshape` |
 | `bench/` | ngspice testbenches: `pulse`, `enc`, `power`, `linearity`, the loop benches `csa_loop`, `shaper_loop`, `integrator_loop`, `bias_loop`, and the block benches `ota_dc`, `gmc_ac`, `shaper_ac` |
 | `measure/` | Tcl measurement of peak, baseline, peaking time, undershoot, gain ratio, ENC and linearity from the files the benches write |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `layout/` | the Magic script of the core and the script of its picture |
+| `signoff/` | the configurations of the chain and of the drawn core, the locked limits and the pending list |
 | `tests/` | tcltest suite of the measurement code, its inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | the design review table and the design failures met |
+| `doc/` | the design review table, the design failures met, the pulse plot and the layout picture |
