@@ -138,3 +138,20 @@ ENC on the 2 us range over its limit
    output noise power, Mf 12 % and Rs 10 %. The shaper's Cs was halved and Rs doubled on narrow poly, so the
    shaper gives twice the signal ahead of the integrator and Rs makes half the noise current, and stage 1 takes
    a gain of two from four input units against two load units on twice the capacitance. ENC fell to 263 e.
+
+Layout
+------
+
+Metal 1 minimum area at short gates
+   The generator's lower gate-contact pads on L=0.15 and L=0.35 devices fall under the metal 1 minimum area, which
+   both DRC decks flagged. Devices are drawn without the lower contact row, and the gates are joined on the upper
+   row.
+
+Wiring offset by half a contact row
+   Without the lower contact row the generator still centres the guard ring on the cell's origin, so the fingers
+   sit 0.155 um (NMOS) or 0.175 um (PMOS) below it, and vias placed from the origin missed. ``layout/csa.tcl``
+   measures that offset against the same device with both contact rows.
+
+Floating finger in the pole-zero range switch
+   Drawn as two fingers of L=0.15, the NMOS switch's first finger got only a lower gate contact, so LVS found an
+   extra device. It is one finger of W=6.
