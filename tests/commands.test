@@ -110,6 +110,50 @@ test pulse-no-folder {without SIGNOFF_DIR nothing is read} -body {
     list $failed $message
 } -result {1 {pulse: SIGNOFF_DIR is not set}}
 
+# startup
+
+proc startup {record stop {charges 40000}} {
+    run startup.tcl $charges [list $record startup.dat $stop startup_stop.txt]
+}
+
+test startup-names {the start-up figures and their order} -body {
+    dict keys [figures [startup startup_crrc2.dat startup_stop_40us.txt]]
+} -result {baseline_mv peak_40k_mv tpeak_40k_ns}
+
+test startup-crrc2 {an analytic CR-RC2 pulse 5 ms into the run, 300 mV at 2 us} -body {
+    check [figures [startup startup_crrc2.dat startup_stop_40us.txt]] {
+        baseline_mv 950 1e-4 peak_40k_mv 300 3e-3 tpeak_40k_ns 2000 0.5
+    }
+} -result {ok ok ok}
+
+test startup-label {the charge names the figures} -body {
+    dict keys [figures [startup startup_crrc2.dat startup_stop_40us.txt 4000]]
+} -result {baseline_mv peak_4k_mv tpeak_4k_ns}
+
+test startup-two-edges {a record with two edges fails} -body {
+    refused [startup pulse_crrc2.dat pulse_stop_25us.txt] {startup: startup.dat holds 2 charge edges where one was injected}
+} -result {1 {} 1}
+
+test startup-short-baseline {a record that starts less than 1 us before the edge fails} -body {
+    refused [startup startup_short.dat startup_stop_40us.txt] {startup: the 1 us baseline before the edge at 5000.01 us is not in the record}
+} -result {1 {} 1}
+
+test startup-cut {a record that ends before its planned stop fails} -body {
+    refused [startup startup_crrc2.dat startup_stop_late.txt] {startup: the record ends at 5040 us, before its planned stop at 5050 us}
+} -result {1 {} 1}
+
+test startup-missing-stop {a record without its planned stop fails} -body {
+    refused [run startup.tcl 40000 {startup_crrc2.dat startup.dat}] {startup: cannot read *startup_stop.txt}
+} -result {1 {} 1}
+
+test startup-missing {a missing startup.dat fails} -body {
+    refused [run startup.tcl 40000 {startup_stop_40us.txt startup_stop.txt}] {startup: cannot read *startup.dat}
+} -result {1 {} 1}
+
+test startup-two-charges {one charge must be named} -body {
+    refused [startup startup_crrc2.dat startup_stop_40us.txt {40000 4000}] {startup: usage: *}
+} -result {1 {} 1}
+
 # enc
 
 test enc-known {gain from an analytic pulse, white plus 1/f noise of known integral} -body {
