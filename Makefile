@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PULSE_DIR := build/signoff/hunshape.sim.pulse/spec/pulse
 
-.PHONY: all pulse test unit signoff clean
+.PHONY: all pulse test unit signoff crossings sink_current range_change runs clean
 
 all: pulse
 
@@ -21,6 +21,18 @@ unit:
 
 signoff:
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+
+# runs too long for CI, each with its own configuration under runs/
+runs: crossings sink_current range_change
+
+crossings:
+	$(SIGNOFF) run runs/crossings.toml -j 2 -v
+
+sink_current:
+	$(SIGNOFF) run runs/sink_current.toml -j 2 -v
+
+range_change:
+	$(SIGNOFF) run runs/range_change.toml -j 2 -v
 
 clean:
 	rm -rf build
