@@ -47,7 +47,7 @@ cwire_s2 s2 vss 20f
 set num_threads=1
 
 * offsets that move the sink by 10 % either way
-dc voffset -40m 40m 1m
+dc voffset -20m 20m 0.5m
 meas dc sink_zero find i(vmeter) at=0
 let sink_ratio = i(vmeter)/sink_zero
 meas dc offset_minus when sink_ratio=0.9
