@@ -52,15 +52,25 @@ meas dc sink_zero find i(vmeter) at=0
 let sink_ratio = i(vmeter)/sink_zero
 meas dc offset_minus when sink_ratio=0.9
 meas dc offset_plus when sink_ratio=1.1
+let amp_in = v(amp) - v(in)
+let in_va = v(in) - v(va)
+meas dc amp_in_zero find amp_in at=0
+meas dc in_va_zero find in_va at=0
 let sink_ua = 1e6*abs(sink_zero)
+let amp_in_zero_mv = 1000*amp_in_zero
+let in_va_zero_mv = 1000*in_va_zero
 let offset_minus_mv = 1000*offset_minus
 let offset_plus_mv = 1000*offset_plus
 echo "sink_ua = $&sink_ua"
+echo "amp_in_zero_mv = $&amp_in_zero_mv"
+echo "in_va_zero_mv = $&in_va_zero_mv"
 echo "offset_minus_mv = $&offset_minus_mv"
 echo "offset_plus_mv = $&offset_plus_mv"
+set minus_volts = $&offset_minus
+set plus_volts = $&offset_plus
 
 * operating point at each offset
-alter @voffset[dc] = $&offset_minus
+alter @voffset[dc] = $minus_volts
 op
 let sink_minus_pct = 100*(i(vmeter)/dc1.sink_zero - 1)
 let amp_in_minus_mv = 1000*(v(amp) - v(in))
@@ -69,7 +79,7 @@ echo "sink_minus_pct = $&sink_minus_pct"
 echo "amp_in_minus_mv = $&amp_in_minus_mv"
 echo "in_va_minus_mv = $&in_va_minus_mv"
 
-alter @voffset[dc] = $&dc1.offset_plus
+alter @voffset[dc] = $plus_volts
 op
 let sink_plus_pct = 100*(i(vmeter)/dc1.sink_zero - 1)
 let amp_in_plus_mv = 1000*(v(amp) - v(in))
@@ -78,7 +88,9 @@ echo "sink_plus_pct = $&sink_plus_pct"
 echo "amp_in_plus_mv = $&amp_in_plus_mv"
 echo "in_va_plus_mv = $&in_va_plus_mv"
 
-let amp_in_worst_mv = max(abs(op1.amp_in_minus_mv), abs(amp_in_plus_mv))
+let minus_size = abs(op1.amp_in_minus_mv)
+let plus_size = abs(amp_in_plus_mv)
+let amp_in_worst_mv = 0.5*(minus_size + plus_size + abs(minus_size - plus_size))
 echo "amp_in_worst_mv = $&amp_in_worst_mv"
 .endc
 .end
