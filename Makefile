@@ -4,7 +4,7 @@ PULSE_DIR := build/signoff/hunshape.sim.pulse/spec/pulse
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all plotter pulse layout picture test unit signoff clean
+.PHONY: all plotter pulse layout picture test unit signoff crossings sink_current range_change runs clean
 
 all: pulse
 
@@ -36,6 +36,18 @@ unit:
 
 signoff: layout
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+
+# runs too long for CI, each with its own configuration under runs/
+runs: crossings sink_current range_change
+
+crossings:
+	$(SIGNOFF) run runs/crossings.toml -j 2 -v
+
+sink_current:
+	$(SIGNOFF) run runs/sink_current.toml -j 2 -v
+
+range_change:
+	$(SIGNOFF) run runs/range_change.toml -j 2 -v
 
 clean:
 	rm -rf build
