@@ -3,8 +3,10 @@ Records of the long runs
 
 Three runs are too long for CI and are made by hand with make targets. Each has its own configuration under
 ``runs/``, which ``make test`` does not read, because its list of configurations takes ``signoff/*.toml`` alone.
-Every figure below comes from the schematic, since no layout is extracted yet, and was printed by ``signoff``
-on the netlists in ``spice/`` at the commit that carries this page. Each run used two cores at most.
+Every figure below comes from the schematic and was printed by ``signoff`` on the netlists in ``spice/`` of
+the design before the shaper, stage-1 and cascode-line changes described in the design failures (stage-2
+compression at ss_hot, ENC on the 2 us range over its limit). The runs are not yet repeated on the present
+design. Each run used two cores at most.
 
 ========================== ============================== =========================================
 target                     configuration                  what it shows

@@ -9,7 +9,7 @@ poly resistor section and parallel transconductor units, so both ranges share on
 ```
  sensor 3 pF          csa                         shaper               integrator                     buffer
   +100 pA  in  +--[Cf 1+3]--+ fb               +--[Cs]--+ sh_fb     stage 1         stage 2
- ---||-----+---+--[  Mf  ]--+                  +--[Rs]--+         (4+12):(1+3)    (4+12):(3+9)      out
+ ---||-----+---+--[  Mf  ]--+                  +--[Rs]--+         (4+12):(2+6)    (4+12):(3+9)      out
            |   |            |  joined          |        |         ota units       ota units     +--+-- 2 pF
            +--[-A]----------+ amp --[Mpz 8x]---+-[-A]---+ sh -----[attenuators]--[attenuators]--[SF]
                               amp --[Cpz 8(1+3)]+ pz = sh_in        s1 (va)         s2 (vb) + baseline restorer
@@ -19,7 +19,8 @@ poly resistor section and parallel transconductor units, so both ranges share on
 The chain is CR-RC2. A folded-cascode charge amplifier with one PMOS input device integrates the charge on Cf,
 which a weakly inverted transistor Mf discharges. A pole-zero network of Mpz (8 units of Mf) and Cpz = 8 Cf turns
 the amplifier's decaying step into a current impulse at the shaper's virtual ground, and the shaper's Rs || Cs
-forms the differentiator. Two Gm-C stages on 1.86 pF each make the second-order integrator; every transconductance
+forms the differentiator; its Cs of 0.33 pF gives about 155 mV at 40,000 electrons ahead of the integrator's
+noise. Two Gm-C stages, with gains of two and four, make the second-order integrator; every transconductance
 is set from `iref` through device ratios and every transconductor sits behind a follower and a poly ratio
 divider. A low-threshold source follower drives the sampling capacitor. All biases come from the PTAT current at
 `iref`.
@@ -36,39 +37,45 @@ divider. A low-threshold source follower drives the sampling capacitor. All bias
 
 ## Results
 
-Every figure in the table comes from the schematic, before the core was drawn, and from one run of
-`signoff run signoff/hunshape.toml` over the five corners (tt; ss at 1.62 V and 0 or 70 C; ff at 1.98 V and
-0 or 70 C) and 20 fixed-seed mismatch samples. The worst case is given with its corner; rows that are not met
-are listed with their reasons in `signoff/pending`.
+Every figure in the table comes from one run of `make test` (`signoff run signoff/hunshape.toml`) over the five
+corners (tt; ss at 1.62 V and 0 or 70 C; ff at 1.98 V and 0 or 70 C) and 20 fixed-seed mismatch samples. The
+chain ran with the extracted core (`csa`, capacitance only) and every other cell from its schematic; signoff
+labels these figures schematic because only the core has a layout. The worst case is given with its corner;
+rows that are not met are listed with their reasons in `signoff/pending`.
 
 | row | limit | range | tt | worst (corner) | met |
 |---|---|---|---|---|---|
-| peak amplitude, 40,000 e | 240 to 360 mV | 2 us | 307.9 mV | 250.0 mV (ss_hot) | yes |
-| peak amplitude, 40,000 e | 240 to 360 mV | 0.5 us | 296.9 mV | 236.6 mV (ss_hot) | no |
-| peaking time | 1500 to 2500 ns | 2 us | 1958 ns | 2491 ns (ss_hot) | yes |
-| peaking time | 375 to 625 ns | 0.5 us | 530 ns | 664 ns (ss_hot) | no |
-| undershoot, 40,000 e | at most 3 % | 2 us | 0.51 % | 0.82 % (ff_hot) | yes |
-| undershoot, 4,000 e | at most 3 % | 2 us | 0.31 % | 0.50 % (ss_hot) | yes |
-| undershoot, 40,000 e | at most 3 % | 0.5 us | 0.12 % | 0.26 % (ff_cold) | yes |
-| undershoot, 4,000 e | at most 3 % | 0.5 us | 0.20 % | 0.39 % (ss_hot) | yes |
-| ENC, 3 pF and 100 pA | at most 300 e (ss_hot) | 2 us | 300 e | 328.4 e (ss_hot) | no |
-| ENC, 3 pF and 100 pA | at most 400 e (ss_hot) | 0.5 us | | 385.1 e (ss_hot) | yes |
-| ENC, stretch | at most 200 e (tt) | 2 us | 300 e | | no |
-| CSA phase margin, 1 to 5 pF | at least 55 deg | both | 88.6 deg | 79.3 deg (ss_cold, 1 pF, 2 us) | yes |
-| shaper phase margin | at least 55 deg | both | 107.5 deg | 103.3 deg (ff_cold, 0.5 us) | yes |
-| integrator phase margin | at least 55 deg | both | 81.5 deg | 80.9 deg (ff_cold, 0.5 us) | yes |
-| va replica phase margin (project row) | at least 55 deg | both | 96.1 deg | 95.4 deg (ss_hot) | yes |
-| power, idle | at most 0.72 mW (tt) | 0.5 us | 0.607 mW | | yes |
-| undershoot, 20 mismatch samples | at most 3 % | 0.5 us | | 1.18 % | yes |
-| output baseline, 20 mismatch samples (project row) | 0.3 to 0.6 V | 0.5 us | 358 mV | 330 to 396 mV | yes |
-| peak, 20 mismatch samples (project row) | 240 to 360 mV | 0.5 us | | 274.3 to 326.3 mV | yes |
-| baseline spread, stretch | none | 0.5 us | 22.1 mV sigma | | |
-| INL, 4,000 to 40,000 e, stretch | at most 1 % | both | 0.15 % | | yes |
+| peak amplitude, 40,000 e | 240 to 360 mV | 2 us | 295.7 mV | 256.4 mV (ss_cold), 330.6 mV (ff_hot) | yes |
+| peak amplitude, 40,000 e | 240 to 360 mV | 0.5 us | 291.6 mV | 251.1 mV (ss_cold), 322.7 mV (ff_hot) | yes |
+| peaking time | 1500 to 2500 ns | 2 us | 1854 ns | 1609 ns (ff_cold), 2245 ns (ss_hot) | yes |
+| peaking time | 375 to 625 ns | 0.5 us | 508 ns | 455 ns (ff_cold), 603 ns (ss_hot) | yes |
+| undershoot, 40,000 e | at most 3 % | 2 us | 0.21 % | 0.29 % (ff_hot) | yes |
+| undershoot, 4,000 e | at most 3 % | 2 us | 0.27 % | 0.42 % (ff_hot) | yes |
+| undershoot, 40,000 e | at most 3 % | 0.5 us | 0.00 % | 0.02 % (ss_hot) | yes |
+| undershoot, 4,000 e | at most 3 % | 0.5 us | 0.20 % | 0.35 % (ff_hot) | yes |
+| ENC, 3 pF and 100 pA | at most 300 e (ss_hot) | 2 us | | 265.0 e (ss_hot) | yes |
+| ENC, 3 pF and 100 pA | at most 400 e (ss_hot) | 0.5 us | | 315.5 e (ss_hot) | yes |
+| ENC, stretch | at most 200 e (tt) | 2 us | 248.8 e | | no |
+| CSA phase margin, 1 to 5 pF | at least 55 deg | both | 88.0 deg (1 pF, 2 us) | 81.4 deg (ss_cold, 1 pF, 2 us) | yes |
+| shaper phase margin | at least 55 deg | both | 106.0 deg (0.5 us) | 101.8 deg (ff_cold, 0.5 us) | yes |
+| integrator phase margin | at least 55 deg | both | 82.3 deg (0.5 us) | 81.2 deg (ff_cold, 0.5 us) | yes |
+| replica phase margin | at least 55 deg | both | 96.1 deg | 95.4 deg (ss_hot) | yes |
+| restorer phase margin | at least 55 deg | both | 89.9 deg | 89.6 deg (ff_hot, 2 us) | yes |
+| start-up, peak 5 ms after the supply ramp | 240 to 360 mV | 2 us | 295.6 mV | 255.9 mV (ss_cold), 330.6 mV (ff_hot) | yes |
+| power, idle | at most 0.72 mW (tt) | 0.5 us | 0.617 mW | | yes |
+| undershoot, 20 mismatch samples | at most 3 % | 0.5 us | | 0.77 % | yes |
+| output baseline, 20 mismatch samples (project row) | 0.3 to 0.6 V | 0.5 us | | 337 to 415 mV | yes |
+| peak, 20 mismatch samples (project row) | 240 to 360 mV | 0.5 us | | 273.7 to 312.1 mV | yes |
+| baseline spread, stretch | none | 0.5 us | 21.2 mV sigma | | |
+| INL, 4,000 to 40,000 e, stretch | at most 1 % | both | 0.11 % | | yes |
+| transconductor unit error at 135 mV (project row) | at most 2 % | | 1.32 % | 8.30 % (ss_hot) | no |
+| transconductor unit error at 353 mV (project row) | at most 2 % | | 1.27 % | 11.98 % (ff_hot) | no |
 | model agreement | at most 5 % | both | | | no model yet |
 
-At tt the 4,000-to-40,000 electron gain ratio is 1.004 (2 us) and 0.993 (0.5 us), V(in) less V(va) is
--0.13 mV, and the supply draws 337 uA on the 0.5 us range. The transconductor unit's error against Gm times
-the input (project rows, at most 2 %) is 2.15 % at 135 mV and 2.13 % at 353 mV at tt, and worse at the corners.
+The same run's `signoff run signoff/csa.toml` ends SIGNOFF PASS: DRC and LVS of the drawn core are clean, its
+extracted loop keeps at least 81.4 degrees of phase margin with a 1 pF sensor, and the planted layout fault is
+caught by LVS. `signoff run signoff/hunshape.toml` ends SIGNOFF OPEN, and the planted range-switch fault is
+caught by the 0.5 us peaking-time row.
 
 ![output pulse at tt on both ranges](doc/pulse.png)
 
@@ -91,11 +98,11 @@ on the extracted core, and `signoff/hunshape.toml` simulates the extracted core 
 |---|---|
 | area | 22,292 um2 |
 | extracted wiring capacitance | 1,371 fF |
-| phase margin, 1 pF sensor, worst | 84.8 deg (ss_cold, 2 us) |
+| phase margin, 1 pF sensor, worst | 81.4 deg (ss_cold, 2 us) |
 
-At tt the extracted chain gives 305.0 mV peaking at 1962 ns with 0.49 % undershoot on the 2 us range, and
-289.9 mV at 535 ns with 0.09 % on the 0.5 us range, against 307.8 mV, 1957 ns and 0.51 %, and
-297.0 mV, 528 ns and 0.12 % from the schematic.
+Area and wiring capacitance are the figures of `signoff run signoff/csa.toml` in the run above. The extracted
+core lowered the peak at tt on the 0.5 us range by about 2.4 % and delayed it by about 7 ns against the
+schematic, in a comparison made on the previous sizes of the shaper and integrator.
 
 ![layout of the core](doc/csa_layout.png)
 
@@ -103,8 +110,8 @@ The picture is made by `make picture` with KLayout's Python module (`$PYTHON_EXE
 
 ## Use
 
-The main job simulates the chain's pulse at the typical corner on both ranges and plots it to `doc/pulse.png`
-(needs gnuplot):
+The main job simulates the chain's pulse at the typical corner on both ranges, with the extracted core, and plots
+it to `doc/pulse.png`. It installs gnuplot from the distribution when the machine lacks it:
 
     make pulse
 
@@ -115,16 +122,25 @@ The tests run the measurement code's tcltest suite and then `signoff run` on eac
 `signoff` is a required tool; it judges every row of the specification over the corners and mismatch
 samples and prints its verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 item that failed is listed in `signoff/pending`, the list of what is not met or not built yet, which CI prints.
-ngspice, tclsh, Magic, netgen and the SKY130 kit under `$PDK_ROOT` are needed too.
+ngspice, tclsh, Magic, netgen and the SKY130 kit under `$PDK_ROOT` are needed too. One run of `make test` took
+54 minutes of wall time and 6.3 core-hours of CPU on 8 cores shared with other work, most of it in the pulse
+bench's 20 mismatch samples, the start-up runs and the fault's reruns.
+
+Runs too long for CI have their own configurations under `runs/` and are recorded in `doc/records.rst`:
+
+    make crossings
+    make sink_current
+    make range_change
 
 ## Files
 
 | folder | contents |
 |---|---|
 | `spice/` | one subcircuit a block: `bias`, `csa`, `shaper`, `ota`, `attenuator`, `integrator`, `buffer`, and the top cell `hunshape` |
-| `bench/` | ngspice testbenches: `pulse`, `enc`, `power`, `linearity`, the loop benches `csa_loop`, `shaper_loop`, `integrator_loop`, `bias_loop`, and the block benches `ota_dc`, `gmc_ac`, `shaper_ac` |
+| `bench/` | ngspice testbenches: `pulse`, `enc`, `power`, `startup`, `linearity`, the loop benches `csa_loop`, `shaper_loop`, `integrator_loop`, `bias_loop`, `restorer_loop`, the block benches `ota_dc`, `gmc_ac`, `shaper_ac`, and `sink_current` and `range_change` for the long runs |
 | `measure/` | Tcl measurement of peak, baseline, peaking time, undershoot, gain ratio, ENC and linearity from the files the benches write |
 | `layout/` | the Magic script of the core and the script of its picture |
 | `signoff/` | the configurations of the chain and of the drawn core, the locked limits and the pending list |
+| `runs/` | the configurations of the long runs outside CI |
 | `tests/` | tcltest suite of the measurement code, its inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | the design review table, the design failures met, the pulse plot and the layout picture |
+| `doc/` | the design review table, the design failures met, the records of the long runs, the pulse plot and the layout picture |
