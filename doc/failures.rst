@@ -155,3 +155,17 @@ Wiring offset by half a contact row
 Floating finger in the pole-zero range switch
    Drawn as two fingers of L=0.15, the NMOS switch's first finger got only a lower gate contact, so LVS found an
    extra device. It is one finger of W=6.
+
+Benches
+-------
+
+``ota_dc`` loaded its own reference
+   Tying the units' outputs to ``vb`` through the ammeter sources moved ``vb``, which comes from the bias cell
+   through 1 Mohm, by tens of millivolts, and the 353 mV error read 36 % at tt. The outputs sit on a
+   voltage-controlled copy of ``vb``.
+
+Start-up record too coarse
+   ngspice keeps one maximum step for a whole transient, and a 1 us step left about 60 samples in the record,
+   which read the peak 6 mV and 114 ns high against a 100 ns step. A source with corners every 40 ns from the
+   start of the record, which touches no node of the IP, holds the step near 10 ns there. The peak then agrees
+   with the 100 ns run within 0.01 mV at tt.
