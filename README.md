@@ -95,7 +95,7 @@ ngspice, tclsh and the SKY130 kit under `$PDK_ROOT` are needed too.
 | folder | contents |
 |---|---|
 | `spice/` | one subcircuit a block: `bias`, `csa`, `shaper`, `ota`, `attenuator`, `integrator`, `buffer`, and the top cell `hunshape` |
-| `bench/` | ngspice testbenches: `pulse`, `enc`, `power`, `linearity`, the loop benches `csa_loop`, `shaper_loop`, `integrator_loop`, `bias_loop`, and the block benches `ota_dc`, `gmc_ac`, `shaper_ac` |
+| `bench/` | ngspice testbenches: `pulse`, `enc`, `power`, `linearity`, the loop benches `csa_loop`, `shaper_loop`, `integrator_loop`, `restorer_loop`, `bias_loop`, the power-up bench `startup`, and the block benches `ota_dc`, `gmc_ac`, `shaper_ac` |
 | `measure/` | Tcl measurement of peak, baseline, peaking time, undershoot, gain ratio, ENC and linearity from the files the benches write |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | tcltest suite of the measurement code, its inputs in `tests/cases/`, planted faults in `tests/faults/` |
