@@ -21,8 +21,8 @@ xfirstatten4 s1_fb va s1_wide s1_narrow s1_base vbn vdd vss attenuator
 xsecondatten s2_fb vb s2_wide s2_narrow s2_base vbn vdd vss attenuator
 
 * first stage input set
-* The shaper now gives twice the signal, so stage 1 needs a gain of two. It keeps four input units against two load
-* units, twice the gain's count, because at equal gain more units make less noise per unit of signal.
+* Stage 1 has a gain of two, from four input units against two load units on the 2 us range. Twice the least
+* count, because at equal gain more units on more capacitance make less noise per unit of signal.
 xfirstinput1 sh_wide sh_base s1 vdd vss vbp vcn vdd vss ota
 xfirstinput2 sh_wide sh_base s1 vdd vss vbp vcn vdd vss ota
 xfirstinput3 sh_wide sh_base s1 vdd vss vbp vcn vdd vss ota

@@ -12,7 +12,7 @@ xcascode2 sh_amp vcn fold vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 
 xload1 sh_amp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xload2 sh_amp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* feedback capacitor, 0.33 pF, half the first cut's, so the shaper gives twice the signal ahead of the integrator's noise
+* feedback capacitor, 0.33 pF, so that N Q / Cs is about 155 mV ahead of the integrator's noise
 xfeedback_cap sh_in sh_fb sky130_fd_pr__cap_mim_m3_1 w=12.82 l=12.82
 
 * feedback resistor, 2.5 Mohm in four narrow pieces so that its capacitance lies along it
@@ -22,7 +22,7 @@ xresistor3 resistor2 resistor3 vss sky130_fd_pr__res_high_po w=0.35 l=672
 xresistor4 resistor3 sh_fb vss sky130_fd_pr__res_high_po w=0.35 l=672
 
 * parallel section, 0.7 Mohm with its switch
-* Rs Cs is 0.18 us on the 0.5 us range, a fifth below the 2 us range's ratio, because the csa rises more
+* Rs Cs on the 0.5 us range is a fifth below a quarter of the 2 us range's, because the csa rises more
 * slowly there and the chain's peaking time would otherwise sit late in its window.
 xparallel1 sh_in parallel1 vss sky130_fd_pr__res_high_po w=0.35 l=380
 xparallel2 parallel1 parallel vss sky130_fd_pr__res_high_po w=0.35 l=380
