@@ -122,9 +122,9 @@ The tests run the measurement code's tcltest suite and then `signoff run` on eac
 `signoff` is a required tool; it judges every row of the specification over the corners and mismatch
 samples and prints its verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 item that failed is listed in `signoff/pending`, the list of what is not met or not built yet, which CI prints.
-ngspice, tclsh, Magic, netgen and the SKY130 kit under `$PDK_ROOT` are needed too. One run of `make test` took
-54 minutes of wall time and 6.3 core-hours of CPU on 8 cores shared with other work, most of it in the pulse
-bench's 20 mismatch samples, the start-up runs and the fault's reruns.
+ngspice, tclsh, Magic, netgen and the SKY130 kit under `$PDK_ROOT` are needed too. One run of `.ci/run` on a
+clean clone took 73 minutes of wall time on 8 cores, and one `make test` 6.3 core-hours of CPU, most of it in the
+pulse bench's 20 mismatch samples, the start-up runs and the fault's reruns.
 
 Runs too long for CI have their own configurations under `runs/` and are recorded in `doc/records.rst`:
 
