@@ -169,3 +169,12 @@ Start-up record too coarse
    which read the peak 6 mV and 114 ns high against a 100 ns step. A source with corners every 40 ns from the
    start of the record, which touches no node of the IP, holds the step near 10 ns there. The peak then agrees
    with the 100 ns run within 0.01 mV at tt.
+
+CI over its time budget
+   The integrator held each of its 52 transconductor units and 13 attenuators as its own instance, 1,726 kit
+   subcircuits in all. ngspice spent about 40 s expanding them before every analysis, and every transient step
+   solved 52 copies of the same unit, so one ``make test`` took 6.3 core-hours. Each set of identical units that
+   share all their nets is now one instance with ``m`` set to their count and ``units`` passing that count to the
+   kit's mismatch term. The rows at tt and the ENC at tt agree with the separate units to within a few parts in
+   100,000, and one ``make test`` takes 38 core-minutes. The mismatch samples draw new values, so their figures
+   moved within their spread.

@@ -1,87 +1,34 @@
 .subckt integrator sh va vb s1 s1_fb s2 s2_fb restore restore_fb vbn vcn vbp vcp rng rng_b vdd vss
 
 * level shifts and attenuators
+* Each instance with m stands for that many units in parallel, and its units parameter gives their area to the kit's mismatch.
 * Eight attenuators in parallel cut the strings' and followers' noise power at the first stage input to an eighth,
 * which keeps the 0.5 us range's ENC under its limit.
-xshaperatten1 sh restore_fb sh_wide sh_narrow sh_base vbn vdd vss attenuator
-xshaperatten2 sh restore_fb sh_wide sh_narrow sh_base vbn vdd vss attenuator
-xshaperatten3 sh restore_fb sh_wide sh_narrow sh_base vbn vdd vss attenuator
-xshaperatten4 sh restore_fb sh_wide sh_narrow sh_base vbn vdd vss attenuator
-xshaperatten5 sh restore_fb sh_wide sh_narrow sh_base vbn vdd vss attenuator
-xshaperatten6 sh restore_fb sh_wide sh_narrow sh_base vbn vdd vss attenuator
-xshaperatten7 sh restore_fb sh_wide sh_narrow sh_base vbn vdd vss attenuator
-xshaperatten8 sh restore_fb sh_wide sh_narrow sh_base vbn vdd vss attenuator
+xshaperatten sh restore_fb sh_wide sh_narrow sh_base vbn vdd vss attenuator m=8 units=8
 
 * Four attenuators in parallel keep the pole of the first load set's taps short.
-xfirstatten1 s1_fb va s1_wide s1_narrow s1_base vbn vdd vss attenuator
-xfirstatten2 s1_fb va s1_wide s1_narrow s1_base vbn vdd vss attenuator
-xfirstatten3 s1_fb va s1_wide s1_narrow s1_base vbn vdd vss attenuator
-xfirstatten4 s1_fb va s1_wide s1_narrow s1_base vbn vdd vss attenuator
+xfirstatten s1_fb va s1_wide s1_narrow s1_base vbn vdd vss attenuator m=4 units=4
 
 xsecondatten s2_fb vb s2_wide s2_narrow s2_base vbn vdd vss attenuator
 
 * first stage input set
 * Stage 1 has a gain of two, from four input units against two load units on the 2 us range. Twice the least
 * count, because at equal gain more units on more capacitance make less noise per unit of signal.
-xfirstinput1 sh_wide sh_base s1 vdd vss vbp vcn vdd vss ota
-xfirstinput2 sh_wide sh_base s1 vdd vss vbp vcn vdd vss ota
-xfirstinput3 sh_wide sh_base s1 vdd vss vbp vcn vdd vss ota
-xfirstinput4 sh_wide sh_base s1 vdd vss vbp vcn vdd vss ota
-xfirstinput5 sh_wide sh_base s1 rng rng_b vbp vcn vdd vss ota
-xfirstinput6 sh_wide sh_base s1 rng rng_b vbp vcn vdd vss ota
-xfirstinput7 sh_wide sh_base s1 rng rng_b vbp vcn vdd vss ota
-xfirstinput8 sh_wide sh_base s1 rng rng_b vbp vcn vdd vss ota
-xfirstinput9 sh_wide sh_base s1 rng rng_b vbp vcn vdd vss ota
-xfirstinput10 sh_wide sh_base s1 rng rng_b vbp vcn vdd vss ota
-xfirstinput11 sh_wide sh_base s1 rng rng_b vbp vcn vdd vss ota
-xfirstinput12 sh_wide sh_base s1 rng rng_b vbp vcn vdd vss ota
-xfirstinput13 sh_wide sh_base s1 rng rng_b vbp vcn vdd vss ota
-xfirstinput14 sh_wide sh_base s1 rng rng_b vbp vcn vdd vss ota
-xfirstinput15 sh_wide sh_base s1 rng rng_b vbp vcn vdd vss ota
-xfirstinput16 sh_wide sh_base s1 rng rng_b vbp vcn vdd vss ota
+xfirstinputfixed sh_wide sh_base s1 vdd vss vbp vcn vdd vss ota m=4 units=4
+xfirstinputswitched sh_wide sh_base s1 rng rng_b vbp vcn vdd vss ota m=12 units=12
 
 * first stage load set
-xfirstload1 s1_wide s1_base s1 vdd vss vbp vcn vdd vss ota
-xfirstload2 s1_wide s1_base s1 vdd vss vbp vcn vdd vss ota
-xfirstload3 s1_wide s1_base s1 rng rng_b vbp vcn vdd vss ota
-xfirstload4 s1_wide s1_base s1 rng rng_b vbp vcn vdd vss ota
-xfirstload5 s1_wide s1_base s1 rng rng_b vbp vcn vdd vss ota
-xfirstload6 s1_wide s1_base s1 rng rng_b vbp vcn vdd vss ota
-xfirstload7 s1_wide s1_base s1 rng rng_b vbp vcn vdd vss ota
-xfirstload8 s1_wide s1_base s1 rng rng_b vbp vcn vdd vss ota
+xfirstloadfixed s1_wide s1_base s1 vdd vss vbp vcn vdd vss ota m=2 units=2
+xfirstloadswitched s1_wide s1_base s1 rng rng_b vbp vcn vdd vss ota m=6 units=6
 
 * second stage input set
-xsecondinput1 s1_wide s1_base s2 vdd vss vbp vcn vdd vss ota
-xsecondinput2 s1_wide s1_base s2 vdd vss vbp vcn vdd vss ota
-xsecondinput3 s1_wide s1_base s2 vdd vss vbp vcn vdd vss ota
-xsecondinput4 s1_wide s1_base s2 vdd vss vbp vcn vdd vss ota
-xsecondinput5 s1_wide s1_base s2 rng rng_b vbp vcn vdd vss ota
-xsecondinput6 s1_wide s1_base s2 rng rng_b vbp vcn vdd vss ota
-xsecondinput7 s1_wide s1_base s2 rng rng_b vbp vcn vdd vss ota
-xsecondinput8 s1_wide s1_base s2 rng rng_b vbp vcn vdd vss ota
-xsecondinput9 s1_wide s1_base s2 rng rng_b vbp vcn vdd vss ota
-xsecondinput10 s1_wide s1_base s2 rng rng_b vbp vcn vdd vss ota
-xsecondinput11 s1_wide s1_base s2 rng rng_b vbp vcn vdd vss ota
-xsecondinput12 s1_wide s1_base s2 rng rng_b vbp vcn vdd vss ota
-xsecondinput13 s1_wide s1_base s2 rng rng_b vbp vcn vdd vss ota
-xsecondinput14 s1_wide s1_base s2 rng rng_b vbp vcn vdd vss ota
-xsecondinput15 s1_wide s1_base s2 rng rng_b vbp vcn vdd vss ota
-xsecondinput16 s1_wide s1_base s2 rng rng_b vbp vcn vdd vss ota
+xsecondinputfixed s1_wide s1_base s2 vdd vss vbp vcn vdd vss ota m=4 units=4
+xsecondinputswitched s1_wide s1_base s2 rng rng_b vbp vcn vdd vss ota m=12 units=12
 
 * second stage load set
 * Three load units on the narrow taps equal one unit on the wide taps, so each carries a third of the 353 mV swing's current.
-xsecondload1 s2_narrow s2_base s2 vdd vss vbp vcn vdd vss ota
-xsecondload2 s2_narrow s2_base s2 vdd vss vbp vcn vdd vss ota
-xsecondload3 s2_narrow s2_base s2 vdd vss vbp vcn vdd vss ota
-xsecondload4 s2_narrow s2_base s2 rng rng_b vbp vcn vdd vss ota
-xsecondload5 s2_narrow s2_base s2 rng rng_b vbp vcn vdd vss ota
-xsecondload6 s2_narrow s2_base s2 rng rng_b vbp vcn vdd vss ota
-xsecondload7 s2_narrow s2_base s2 rng rng_b vbp vcn vdd vss ota
-xsecondload8 s2_narrow s2_base s2 rng rng_b vbp vcn vdd vss ota
-xsecondload9 s2_narrow s2_base s2 rng rng_b vbp vcn vdd vss ota
-xsecondload10 s2_narrow s2_base s2 rng rng_b vbp vcn vdd vss ota
-xsecondload11 s2_narrow s2_base s2 rng rng_b vbp vcn vdd vss ota
-xsecondload12 s2_narrow s2_base s2 rng rng_b vbp vcn vdd vss ota
+xsecondloadfixed s2_narrow s2_base s2 vdd vss vbp vcn vdd vss ota m=3 units=3
+xsecondloadswitched s2_narrow s2_base s2 rng rng_b vbp vcn vdd vss ota m=9 units=9
 
 * baseline restorer
 * The loop integrates s2 - vb on restore, the first stage's reference, with a time constant near 0.8 ms, so the
@@ -100,18 +47,11 @@ xrestoreupper restorefold restorefold vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 a
 xrestoresource restore restorefold vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrestoresink restore restoreright vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * The capacitor returns to va, so the reference follows va and its noise at the shaper's output.
-xrestorecap1 restore va sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 20 pF in four
-xrestorecap2 restore va sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xrestorecap3 restore va sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xrestorecap4 restore va sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xrestorecap restore va sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=4 mult=4 $ 20 pF in four
 
 * integrating capacitors
-xfirstcap1 s1 vss sky130_fd_pr__cap_mim_m3_1 w=20.98 l=20.98 $ 0.89 pF each, the peaking time centred in its window over the corners
-xfirstcap2 s1 vss sky130_fd_pr__cap_mim_m3_1 w=20.98 l=20.98
-xfirstcap3 s1 vss sky130_fd_pr__cap_mim_m3_1 w=20.98 l=20.98 $ stage 1 has twice the load units, so twice the capacitance
-xfirstcap4 s1 vss sky130_fd_pr__cap_mim_m3_1 w=20.98 l=20.98
-xsecondcap1 s2 vss sky130_fd_pr__cap_mim_m3_1 w=20.98 l=20.98
-xsecondcap2 s2 vss sky130_fd_pr__cap_mim_m3_1 w=20.98 l=20.98
+xfirstcap s1 vss sky130_fd_pr__cap_mim_m3_1 w=20.98 l=20.98 m=4 mult=4 $ 0.89 pF each, twice the capacitance of stage 2 for twice its load units, the peaking time centred in its window over the corners
+xsecondcap s2 vss sky130_fd_pr__cap_mim_m3_1 w=20.98 l=20.98 m=2 mult=2
 cwire_s1 s1 vss 20f
 cwire_s2 s2 vss 20f
 

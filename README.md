@@ -64,9 +64,9 @@ rows that are not met are listed with their reasons in `signoff/pending`.
 | start-up, peak 5 ms after the supply ramp | 240 to 360 mV | 2 us | 295.6 mV | 255.9 mV (ss_cold), 330.6 mV (ff_hot) | yes |
 | power, idle | at most 0.72 mW (tt) | 0.5 us | 0.617 mW | | yes |
 | undershoot, 20 mismatch samples | at most 3 % | 0.5 us | | 0.77 % | yes |
-| output baseline, 20 mismatch samples (project row) | 0.3 to 0.6 V | 0.5 us | | 337 to 415 mV | yes |
-| peak, 20 mismatch samples (project row) | 240 to 360 mV | 0.5 us | | 273.7 to 312.1 mV | yes |
-| baseline spread, stretch | none | 0.5 us | 21.2 mV sigma | | |
+| output baseline, 20 mismatch samples (project row) | 0.3 to 0.6 V | 0.5 us | | 318 to 399 mV | yes |
+| peak, 20 mismatch samples (project row) | 240 to 360 mV | 0.5 us | | 272.8 to 312.7 mV | yes |
+| baseline spread, stretch | none | 0.5 us | 25.0 mV sigma | | |
 | INL, 4,000 to 40,000 e, stretch | at most 1 % | both | 0.11 % | | yes |
 | transconductor unit error at 135 mV (project row) | at most 2 % | | 1.32 % | 8.30 % (ss_hot) | no |
 | transconductor unit error at 353 mV (project row) | at most 2 % | | 1.27 % | 11.98 % (ff_hot) | no |
@@ -122,9 +122,8 @@ The tests run the measurement code's tcltest suite and then `signoff run` on eac
 `signoff` is a required tool; it judges every row of the specification over the corners and mismatch
 samples and prints its verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 item that failed is listed in `signoff/pending`, the list of what is not met or not built yet, which CI prints.
-ngspice, tclsh, Magic, netgen and the SKY130 kit under `$PDK_ROOT` are needed too. One run of `.ci/run` on a
-clean clone took 73 minutes of wall time on 8 cores, and one `make test` 6.3 core-hours of CPU, most of it in the
-pulse bench's 20 mismatch samples, the start-up runs and the fault's reruns.
+ngspice, tclsh, Magic, netgen and the SKY130 kit under `$PDK_ROOT` are needed too. One `make test` on an 8-core
+machine took 5.6 minutes of wall time and 38 minutes of CPU time.
 
 Runs too long for CI have their own configurations under `runs/` and are recorded in `doc/records.rst`:
 
