@@ -6,7 +6,7 @@ hunshape range_change: 40,000 electron pulses before and after the range pin tog
 .param cdet=3p
 .param electron=1.602176634e-19
 .param step_volts={40000*electron/cdet}
-.param settle=2m
+.param settle=8m
 .param tfirst=5u
 .param tup={tfirst + 60u}
 .param tsecond={tup + settle}

@@ -139,6 +139,16 @@ ENC on the 2 us range over its limit
    shaper gives twice the signal ahead of the integrator and Rs makes half the noise current, and stage 1 takes
    a gain of two from four input units against two load units on twice the capacitance. ENC fell to 263 e.
 
+Stage-2 load pair near triode at the fast hot corners
+   With fast devices and high res and cap at 1.98 V and 70 C, the peak reached 389 mV and the 0.5 us peaking
+   time 636 ns (``make crossings``). The stage-2 load units' inputs sit on ``vb`` less a follower's shift, near
+   0.56 V, while the cascoded mirror diode held their pair's drains near 0.87 V, so the pair kept 0.17 V from
+   source to drain and lost half its Gm. The same unit's error at 353 mV was 12 % at ff_hot, and at the slow
+   corners the input units' pairs kept only 0.29 V, which made their Gm fall by 6 to 11 % at ss_hot. The
+   mirror devices are now low-Vt NMOS of the same size, which lowers the pairs' drains by 0.12 V. Every row of
+   the crossings is met, the 353 mV error is at most 1.5 %, the 135 mV error fell from 8.3 % to 2.7 % at
+   ss_hot, and the ENC at ss_hot on the 2 us range fell from 265 to 252 e.
+
 Layout
 ------
 
@@ -176,5 +186,5 @@ CI over its time budget
    solved 52 copies of the same unit, so one ``make test`` took 6.3 core-hours. Each set of identical units that
    share all their nets is now one instance with ``m`` set to their count and ``units`` passing that count to the
    kit's mismatch term. The rows at tt and the ENC at tt agree with the separate units to within a few parts in
-   100,000, and one ``make test`` takes 38 core-minutes. The mismatch samples draw new values, so their figures
+   100,000, and one ``make test`` takes about 40 core-minutes. The mismatch samples draw new values, so their figures
    moved within their spread.

@@ -17,22 +17,22 @@ xminus right ref common common sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.
 
 * pair loads
 xleftcascode left vcn leftlow vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult={units} $ gives the diode the drain voltage of the mirror outputs
-xleft leftlow left leftsource vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult={units} $ 4 um2, small enough for a mirror pole above 10 MHz
+xleft leftlow left leftsource vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult={units} $ 4 um2, small enough for a mirror pole above 10 MHz; low Vt puts the pair's drains 0.12 V lower, so the pair keeps its Vsd at the fast hot corners
 xleftdegeneration leftsource vss vss sky130_fd_pr__res_high_po w=0.35 l=500 m=1 mult={units} $ about 0.15 V, gm R near 4, so the mirror's noise current falls fivefold
 xrightcascode right vcn rightlow vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult={units}
-xright rightlow right rightsource vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult={units}
+xright rightlow right rightsource vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult={units}
 xrightdegeneration rightsource vss vss sky130_fd_pr__res_high_po w=0.35 l=500 m=1 mult={units}
 
 * output sink, twice the right branch
-xsink1 sinklow right sinksource1 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult={units}
-xsink2 sinklow right sinksource2 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult={units}
+xsink1 sinklow right sinksource1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult={units}
+xsink2 sinklow right sinksource2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult={units}
 xsinkdegeneration1 sinksource1 vss vss sky130_fd_pr__res_high_po w=0.35 l=500 m=1 mult={units}
 xsinkdegeneration2 sinksource2 vss vss sky130_fd_pr__res_high_po w=0.35 l=500 m=1 mult={units}
 xsinkcascode1 out vcn sinklow vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult={units} $ 0.3 uA per um, within the vcn density
 xsinkcascode2 out vcn sinklow vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult={units}
 
 * left branch folded to the supply
-xfold foldlow left foldsource vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult={units}
+xfold foldlow left foldsource vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult={units}
 xfolddegeneration foldsource vss vss sky130_fd_pr__res_high_po w=0.35 l=500 m=1 mult={units}
 xfoldcascode up vcn foldlow vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult={units}
 xupper up up uppersource vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult={units} $ standard Vt for output resistance and matching, short for a fast fold

@@ -45,31 +45,31 @@ rows that are not met are listed with their reasons in `signoff/pending`.
 
 | row | limit | range | tt | worst (corner) | met |
 |---|---|---|---|---|---|
-| peak amplitude, 40,000 e | 240 to 360 mV | 2 us | 295.7 mV | 256.4 mV (ss_cold), 330.6 mV (ff_hot) | yes |
-| peak amplitude, 40,000 e | 240 to 360 mV | 0.5 us | 291.6 mV | 251.1 mV (ss_cold), 322.7 mV (ff_hot) | yes |
-| peaking time | 1500 to 2500 ns | 2 us | 1854 ns | 1609 ns (ff_cold), 2245 ns (ss_hot) | yes |
-| peaking time | 375 to 625 ns | 0.5 us | 508 ns | 455 ns (ff_cold), 603 ns (ss_hot) | yes |
-| undershoot, 40,000 e | at most 3 % | 2 us | 0.21 % | 0.29 % (ff_hot) | yes |
-| undershoot, 4,000 e | at most 3 % | 2 us | 0.27 % | 0.42 % (ff_hot) | yes |
-| undershoot, 40,000 e | at most 3 % | 0.5 us | 0.00 % | 0.02 % (ss_hot) | yes |
-| undershoot, 4,000 e | at most 3 % | 0.5 us | 0.20 % | 0.35 % (ff_hot) | yes |
-| ENC, 3 pF and 100 pA | at most 300 e (ss_hot) | 2 us | | 265.0 e (ss_hot) | yes |
-| ENC, 3 pF and 100 pA | at most 400 e (ss_hot) | 0.5 us | | 315.5 e (ss_hot) | yes |
-| ENC, stretch | at most 200 e (tt) | 2 us | 248.8 e | | no |
+| peak amplitude, 40,000 e | 240 to 360 mV | 2 us | 290.2 mV | 267.6 mV (ss_cold), 302.7 mV (ff_hot) | yes |
+| peak amplitude, 40,000 e | 240 to 360 mV | 0.5 us | 286.6 mV | 262.8 mV (ss_cold), 297.5 mV (ff_hot) | yes |
+| peaking time | 1500 to 2500 ns | 2 us | 1833 ns | 1598 ns (ff_hot), 2114 ns (ss_cold) | yes |
+| peaking time | 375 to 625 ns | 0.5 us | 502 ns | 449 ns (ff_hot), 567 ns (ss_cold) | yes |
+| undershoot, 40,000 e | at most 3 % | 2 us | 0.20 % | 0.21 % (ss_hot) | yes |
+| undershoot, 4,000 e | at most 3 % | 2 us | 0.25 % | 0.34 % (ff_hot) | yes |
+| undershoot, 40,000 e | at most 3 % | 0.5 us | 0.00 % | 0.01 % (ss_cold) | yes |
+| undershoot, 4,000 e | at most 3 % | 0.5 us | 0.19 % | 0.26 % (ff_hot) | yes |
+| ENC, 3 pF and 100 pA | at most 300 e (ss_hot) | 2 us | | 252.3 e (ss_hot) | yes |
+| ENC, 3 pF and 100 pA | at most 400 e (ss_hot) | 0.5 us | | 313.8 e (ss_hot) | yes |
+| ENC, stretch | at most 200 e (tt) | 2 us | 240.8 e | | no |
 | CSA phase margin, 1 to 5 pF | at least 55 deg | both | 88.0 deg (1 pF, 2 us) | 81.4 deg (ss_cold, 1 pF, 2 us) | yes |
 | shaper phase margin | at least 55 deg | both | 106.0 deg (0.5 us) | 101.8 deg (ff_cold, 0.5 us) | yes |
-| integrator phase margin | at least 55 deg | both | 82.3 deg (0.5 us) | 81.2 deg (ff_cold, 0.5 us) | yes |
+| integrator phase margin | at least 55 deg | both | 82.2 deg (0.5 us) | 81.1 deg (ff_hot, 0.5 us) | yes |
 | replica phase margin | at least 55 deg | both | 96.1 deg | 95.4 deg (ss_hot) | yes |
-| restorer phase margin | at least 55 deg | both | 89.9 deg | 89.6 deg (ff_hot, 2 us) | yes |
-| start-up, peak 5 ms after the supply ramp | 240 to 360 mV | 2 us | 295.6 mV | 255.9 mV (ss_cold), 330.6 mV (ff_hot) | yes |
+| restorer phase margin | at least 55 deg | both | 89.9 deg | 89.8 deg (ff_hot, 2 us) | yes |
+| start-up, peak 5 ms after the supply ramp | 240 to 360 mV | 2 us | 290.2 mV | 267.4 mV (ss_cold), 302.7 mV (ff_hot) | yes |
 | power, idle | at most 0.72 mW (tt) | 0.5 us | 0.617 mW | | yes |
-| undershoot, 20 mismatch samples | at most 3 % | 0.5 us | | 0.77 % | yes |
-| output baseline, 20 mismatch samples (project row) | 0.3 to 0.6 V | 0.5 us | | 318 to 399 mV | yes |
-| peak, 20 mismatch samples (project row) | 240 to 360 mV | 0.5 us | | 272.8 to 312.7 mV | yes |
-| baseline spread, stretch | none | 0.5 us | 25.0 mV sigma | | |
-| INL, 4,000 to 40,000 e, stretch | at most 1 % | both | 0.11 % | | yes |
-| transconductor unit error at 135 mV (project row) | at most 2 % | | 1.32 % | 8.30 % (ss_hot) | no |
-| transconductor unit error at 353 mV (project row) | at most 2 % | | 1.27 % | 11.98 % (ff_hot) | no |
+| undershoot, 20 mismatch samples | at most 3 % | 0.5 us | | 0.76 % | yes |
+| output baseline, 20 mismatch samples (project row) | 0.3 to 0.6 V | 0.5 us | | 325 to 410 mV | yes |
+| peak, 20 mismatch samples (project row) | 240 to 360 mV | 0.5 us | | 268.0 to 308.2 mV | yes |
+| baseline spread, stretch | none | 0.5 us | 22.4 mV sigma | | |
+| INL, 4,000 to 40,000 e, stretch | at most 1 % | both | 0.10 % | | yes |
+| transconductor unit error at 135 mV (project row) | at most 2 % | | 1.33 % | 2.67 % (ss_hot) | no |
+| transconductor unit error at 353 mV (project row) | at most 2 % | | 0.72 % | 1.47 % (ss_cold) | yes |
 | model agreement | at most 5 % | both | | | no model yet |
 
 The same run's `signoff run signoff/csa.toml` ends SIGNOFF PASS: DRC and LVS of the drawn core are clean, its
