@@ -4,7 +4,7 @@ PULSE_DIR := build/signoff/hunshape.sim.pulse/spec/pulse
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all plotter pulse layout picture test unit signoff crossings sink_current range_change runs clean
+.PHONY: all plotter pulse layout picture corners area test unit signoff crossings sink_current range_change runs clean
 
 all: pulse
 
@@ -28,6 +28,14 @@ layout:
 
 picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/csa.gds doc/csa_layout.png
+
+# the datasheet's pulses at three corners, from the pulse runs of the last make test
+corners: plotter
+	test -s build/signoff/hunshape/spec/pulse/tt_rng_0/pulse.dat
+	gnuplot doc/corners.gp
+
+area:
+	$(PYTHON_EXE) layout/device_area.py spice
 
 test: unit signoff
 

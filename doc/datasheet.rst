@@ -1,0 +1,157 @@
+hunshape datasheet
+==================
+
+Charge-sensitive front end on SKY130 1.8 V devices, with a pin-selected peaking time of 2 us or 0.5 us.
+
+Design
+------
+
+hunshape turns up to 40,000 electrons from a 3 pF sensor with up to 100 pA of leakage into a positive
+semi-Gaussian pulse of 300 mV above a fixed baseline, for a microcontroller's ADC that samples it on a 2 pF
+capacitor. The chain is CR-RC2 and has five blocks.
+
+::
+
+   sensor          csa                 shaper            integrator                        buffer
+   3 pF    in  +--[Cf 1+3]--+       +--[Cs]--+       stage 1          stage 2
+   ---||---+---+--[  Mf  ]--+       +--[Rs]--+       (4+12):(2+6)     (4+12):(3+9)        out
+           |   |            |       |        |       ota units        ota units      +---+---- ADC, 2 pF
+           +--[-A]----------+ amp --+-[-A]---+ sh --[attenuators]---[attenuators]---[SF]
+                      Mpz 8x, Cpz 8(1+3)              s1 (va)          s2 (vb), baseline restorer
+   iref -> bias: va, vgf, vb, csa lines, back-end lines, rng_b              rng -> every switch
+
+* ``csa``: a folded-cascode charge amplifier with one PMOS input device integrates the charge on Cf, and a
+  weakly inverted transistor Mf discharges it with a current that saturates at Isat. Mpz, eight units of Mf,
+  and Cpz, eight units of Cf, cancel the decay's pole at the shaper's virtual ground. This block is drawn.
+* ``shaper``: a single-stage amplifier with Rs || Cs in its feedback forms the CR differentiator. Cs is
+  0.33 pF, so 40,000 electrons give about 155 mV ahead of the integrator.
+* ``integrator``: two Gm-C stages with gains of two and four. Each transconductance is a count of identical
+  ``ota`` units behind a source follower and a poly ratio divider (``attenuator``), set from ``iref`` by device
+  ratios. A slow loop on 20 pF integrates ``s2`` less ``vb`` into stage 1's reference and restores the
+  baseline with a time constant near 0.8 ms.
+* ``buffer``: a low-threshold source follower drives the sampling capacitor.
+* ``bias``: all currents come from the PTAT current at ``iref``. The csa's lines pass pseudo-resistors of
+  about 100 Gohm, bridged for about 2 ms after power-up by a timer.
+
+The range pin moves every pole and zero together. It switches Cf and Cpz banks, a section of Rs, and the
+integrator's switched transconductor units, so both ranges share one signal path. There is no logic.
+
+Pins
+----
+
+======== ========= =================================================================
+pin      direction description
+======== ========= =================================================================
+``in``   input     sensor; positive charge and 0 to 100 pA of leakage flow in
+``out``  output    pulse to the ADC, 2 pF sampling load
+``rng``  input     1.8 V CMOS level; 0 selects 2 us, 1 selects 0.5 us
+``iref`` input     PTAT reference current sunk into the IP, 1.0 uA at 27 C
+``vdd``  supply    1.62 to 1.98 V
+``vss``  supply    ground
+======== ========= =================================================================
+
+Operating conditions
+--------------------
+
+========================== ======================================
+condition                  range
+========================== ======================================
+supply ``vdd``             1.62 to 1.98 V
+temperature                0 to 70 C
+sensor capacitance         1 to 5 pF, 3 pF nominal
+sensor leakage into ``in`` 0 to 100 pA
+charge                     up to 40,000 electrons
+``iref``                   1.0 uA at 27 C, proportional to absolute temperature
+load on ``out``            2 pF
+========================== ======================================
+
+Electrical characteristics
+--------------------------
+
+The figures come from one ``make test`` run (``signoff run signoff/hunshape.toml``) on the present design, over
+the five corners. tt is 1.8 V and 27 C, ss has high res and cap at 1.62 V and 0 or 70 C, and ff has low res and
+cap at 1.98 V and 0 or 70 C. The chain ran with the extracted core (``csa``, capacitance only) and every other
+block from its schematic, which the source column calls extracted. Minimum and maximum are over the five
+corners, typical is tt, and a corner in brackets is where the extreme fell. The charge is 40,000 electrons
+through 3 pF with 100 pA of leakage unless a row says otherwise.
+
+============================================ ====== =============== ======= =============== ============= =========
+characteristic                               range  minimum         typical maximum         limit         source
+============================================ ====== =============== ======= =============== ============= =========
+peak amplitude above baseline (mV)           2 us   267.6 (ss_cold) 290.2   302.7 (ff_hot)  240 to 360    extracted
+peak amplitude above baseline (mV)           0.5 us 262.8 (ss_cold) 286.6   297.5 (ff_hot)  240 to 360    extracted
+peaking time (ns)                            2 us   1598 (ff_hot)   1833    2114 (ss_cold)  1500 to 2500  extracted
+peaking time (ns)                            0.5 us 449 (ff_hot)    502     567 (ss_cold)   375 to 625    extracted
+undershoot, 40,000 e (% of peak)             2 us   0.17            0.20    0.21 (ss_hot)   at most 3     extracted
+undershoot, 4,000 e (% of peak)              2 us   0.15            0.25    0.34 (ff_hot)   at most 3     extracted
+undershoot, 40,000 e (% of peak)             0.5 us 0.00            0.00    0.01 (ss_cold)  at most 3     extracted
+undershoot, 4,000 e (% of peak)              0.5 us 0.15            0.19    0.26 (ff_hot)   at most 3     extracted
+ENC, 3 pF, 100 pA (e rms)                    2 us                   240.8   252.3 (ss_hot)  300 at ss_hot extracted
+ENC, 3 pF, 100 pA (e rms)                    0.5 us                         313.8 (ss_hot)  400 at ss_hot extracted
+csa phase margin, 1 to 5 pF (deg)            both   81.4 (ss_cold)  88.0                    at least 55   extracted
+shaper phase margin (deg)                    both   101.8 (ff_cold) 106.0                   at least 55   extracted
+integrator phase margin (deg)                both   81.1 (ff_hot)   82.2                    at least 55   extracted
+replica phase margin (deg)                   both   95.4 (ss_hot)   96.1                    at least 55   extracted
+baseline restorer phase margin (deg)         both   89.8 (ff_hot)   89.9                    at least 55   extracted
+peak 5 ms after a 10 us supply ramp (mV)     2 us   267.4 (ss_cold) 290.2   302.7 (ff_hot)  240 to 360    extracted
+idle power (mW)                              0.5 us                 0.617                   0.72 at tt    extracted
+output baseline (mV)                         both   325.6 (ss_cold) 357.9   392.6 (ff_cold)               extracted
+integral nonlinearity, 4,000 to 40,000 e (%) 2 us                   0.03                    1 at tt       extracted
+integral nonlinearity, 4,000 to 40,000 e (%) 0.5 us                 0.10                    1 at tt       extracted
+============================================ ====== =============== ======= =============== ============= =========
+
+The typical ENC on the 2 us range misses the specification's stretch goal of 200 electrons. The csa, shaper
+and integrator margins are the least over both ranges, and the csa's over 1, 3 and 5 pF sensors. The 4,000 to
+40,000 electron gain ratio stays within 1.5 % of one at every corner.
+
+Baseline
+--------
+
+The output baseline is untrimmed. Over 20 fixed-seed mismatch samples at tt on the 0.5 us range it lies
+between 325 and 410 mV with a standard deviation of 22.4 mV, and the 40,000 electron peak between 268.0 and
+308.2 mV, from the same ``make test`` run. The baseline follows the supply through ``vb``, a fixed share of
+``vdd``. At tt it moved from 324.9 mV at 1.62 V to 391.0 mV at 1.98 V, 0.18 mV for each mV of supply
+(``signoff sim signoff/hunshape.toml pulse --corner tt --at vdd=1.62,1.98``, extracted core).
+
+Range change and start-up
+-------------------------
+
+The supply may rise from zero in 10 us. The bias bridges open some 2 ms later, and a pulse 5 ms after the
+ramp meets the peak window at every corner (row above). When ``rng`` changes while the chain works, ``out``
+swings by up to 295 mV and returns within 1 % of a 40,000 electron peak of its baseline after 1.5 to 2.6 ms,
+so a system that changes the range should wait about 3 ms before it takes a hit as valid. These figures come
+from ``make range_change`` at tt and ss_hot on the schematic; the records of the long runs give them in full.
+
+Count rate
+----------
+
+Mf discharges Cf with a current that saturates at Isat, which the bias sets to ``iref`` / 2912, about 343 pA
+at 27 C by design. The sensor's leakage takes its share of Isat, so the mean charge rate that the chain can
+clear is Isat less the leakage. With 100 pA of leakage that is about 243 pA, or some 38,000 hits of 40,000
+electrons each second, by this analysis.
+
+Area
+----
+
+The drawn core (``csa``) measures 22,292 um2 (``csa.area_um2`` of ``signoff run signoff/csa.toml``). The
+rest of the IP is not drawn. ``make area`` sums its device areas from the schematics, each transistor as W L,
+each MIM capacitor as w l and each poly resistor as its length at a 1.41 um pitch, and gives 0.315 mm2 for the
+whole IP, of which the integrator takes 0.272 mm2, mostly in its transconductors' degeneration resistors. The
+drawn core needs 5.6 times its device area of 3,952 um2, so the whole IP is estimated at 0.3 to 1.8 mm2. This
+is an estimate, not a layout figure.
+
+Plots
+-----
+
+.. image:: pulse.png
+
+The pulse at tt on both ranges (``make pulse``, extracted core).
+
+.. image:: corners.png
+
+The pulse at ss_cold, tt and ff_hot on both ranges, less its baseline (``make corners`` from the pulse runs of
+``make test``, extracted core).
+
+.. image:: csa_layout.png
+
+The drawn core (``make picture``).

@@ -1,0 +1,81 @@
+#!/usr/bin/env python3
+import re
+import sys
+from pathlib import Path
+
+# A poly resistor counts its length at the pitch of its 0.35 um body and the spacing beside it.
+POLY_PITCH_UM = 1.41
+
+
+def read_cells(folder):
+    cells = {}
+    name = None
+    for path in sorted(Path(folder).glob("*.spice")):
+        lines = []
+        for line in path.read_text().splitlines():
+            line = line.split(" $ ")[0].strip()
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            elif line and not line.startswith("*"):
+                lines.append(line)
+        for line in lines:
+            words = line.split()
+            if words[0] == ".subckt":
+                name = words[1]
+                cells[name] = []
+            elif words[0] == ".ends":
+                name = None
+            elif name and words[0][0] in "xX":
+                cells[name].append(words)
+    return cells
+
+
+def parameters(words):
+    values = {}
+    for word in words:
+        if "=" in word:
+            key, value = word.split("=", 1)
+            values[key] = value
+    return values
+
+
+def number(text):
+    return float(text) if re.fullmatch(r"[-+0-9.eE]+", text) else 1.0
+
+
+def device_area(model, values):
+    width = number(values.get("w", "0"))
+    length = number(values.get("l", "0"))
+    if "fet" in model or "cap_mim" in model:
+        return width * length
+    if "res_" in model:
+        return length * POLY_PITCH_UM
+    raise ValueError(f"no area rule for {model}")
+
+
+def cell_area(cells, name, memo):
+    if name in memo:
+        return memo[name]
+    total = 0.0
+    for words in cells[name]:
+        model = [word for word in words[1:] if "=" not in word][-1]
+        values = parameters(words)
+        count = number(values.get("m", "1"))
+        if model in cells:
+            total += count * cell_area(cells, model, memo)
+        else:
+            total += count * device_area(model, values)
+    memo[name] = total
+    return total
+
+
+def main():
+    folder = sys.argv[1] if len(sys.argv) > 1 else "spice"
+    cells = read_cells(folder)
+    memo = {}
+    for name in ["hunshape"] + sorted(set(cells) - {"hunshape"}):
+        print(f"{name}_device_area_um2 = {cell_area(cells, name, memo):.0f}")
+
+
+if __name__ == "__main__":
+    main()
