@@ -37,6 +37,9 @@ divider. A low-threshold source follower drives the sampling capacitor. All bias
 
 ## Results
 
+The datasheet, `doc/datasheet.rst`, gives these figures with the baseline, range-change, count-rate and area
+figures and the plots.
+
 Every figure in the table comes from one run of `make test` (`signoff run signoff/hunshape.toml`) over the five
 corners (tt; ss at 1.62 V and 0 or 70 C; ff at 1.98 V and 0 or 70 C) and 20 fixed-seed mismatch samples. The
 chain ran with the extracted core (`csa`, capacitance only) and every other cell from its schematic; signoff
