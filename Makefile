@@ -1,10 +1,11 @@
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PULSE_DIR := build/signoff/hunshape.sim.pulse/spec/pulse
+SPECTRUM_DIR := build/signoff/noise_record/spec/spectrum
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all plotter pulse layout picture test unit signoff crossings sink_current range_change runs clean
+.PHONY: all plotter pulse layout picture test unit signoff crossings sink_current range_change linearity_record noise_record runs clean
 
 all: pulse
 
@@ -38,7 +39,7 @@ signoff: layout
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # runs too long for CI, each with its own configuration under runs/
-runs: crossings sink_current range_change
+runs: crossings sink_current range_change linearity_record noise_record
 
 crossings:
 	$(SIGNOFF) run runs/crossings.toml -j 2 -v
@@ -48,6 +49,17 @@ sink_current:
 
 range_change:
 	$(SIGNOFF) run runs/range_change.toml -j 2 -v
+
+linearity_record:
+	$(SIGNOFF) run runs/linearity_record.toml -j 2 -v
+
+# the plot is drawn from the spectra of a run that ended with a verdict, failed or not
+noise_record: plotter
+	$(SIGNOFF) run runs/noise_record.toml -j 2 -v || status=$$?; \
+	mkdir -p build/noise && \
+	cp $(SPECTRUM_DIR)/tt_rng_0/enc_noise.dat build/noise/rng0.dat && \
+	cp $(SPECTRUM_DIR)/tt_rng_1/enc_noise.dat build/noise/rng1.dat && \
+	gnuplot doc/noise.gp && exit $${status:-0}
 
 clean:
 	rm -rf build

@@ -180,6 +180,17 @@ Start-up record too coarse
    start of the record, which touches no node of the IP, holds the step near 10 ns there. The peak then agrees
    with the 100 ns run within 0.01 mV at tt.
 
+Overload recovery read on the sweep's baseline
+   With 400,000 electrons injected one gap after the linearity sweep, ``out`` left the 1 % band again about
+   1 ms after the overload at tt on the 2 us range, because the baseline restorer was still taking back the
+   7.6 mV that the sweep's pulses had shifted it by. ``bench/linearity_record.spice`` now waits 4 ms before the
+   overload, and the recovery reads 11 us.
+
+Sweep steps below the level tolerance
+   The linearity record's 1,000 electron step is about a thousandth of the injection's summed span, which is the
+   default level tolerance, so the first level swallowed the start of the step and no midpoint crossing was
+   found. ``measure/linearity_record.tcl`` tells levels apart at 0.001 % of the span.
+
 CI over its time budget
    The integrator held each of its 52 transconductor units and 13 attenuators as its own instance, 1,726 kit
    subcircuits in all. ngspice spent about 40 s expanding them before every analysis, and every transient step

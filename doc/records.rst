@@ -1,10 +1,11 @@
 Records of the long runs
 ========================
 
-Three runs are too long for CI and are made by hand with make targets. Each has its own configuration under
+Five runs are too long for CI and are made by hand with make targets. Each has its own configuration under
 ``runs/``, which ``make test`` does not read, because its list of configurations takes ``signoff/*.toml`` alone.
 Every figure below comes from the schematic, printed by ``signoff`` on the netlists in ``spice/`` of the
-present design, with low-Vt mirrors in the transconductors. Each run used two cores at most.
+present design, with low-Vt mirrors in the transconductors. The core ``csa`` is its schematic too, because no
+configuration under ``runs/`` gives it a ``[[cell]]`` with a ``layout`` key. Each run used two cores at most.
 
 ========================== ============================== =========================================
 target                     configuration                  what it shows
@@ -12,6 +13,8 @@ target                     configuration                  what it shows
 ``make crossings``         ``runs/crossings.toml``        block benches and the chain at the crossings of the specification's ranges
 ``make sink_current``      ``runs/sink_current.toml``     ``amp`` against ``in`` with the csa's sink current moved by 10 %
 ``make range_change``      ``runs/range_change.toml``     recovery of ``out`` after ``rng`` toggles while the chain works
+``make linearity_record``  ``runs/linearity_record.toml`` peak against charge from 1,000 to 80,000 e, and recovery from 400,000 e
+``make noise_record``      ``runs/noise_record.toml``     output noise spectrum, and ENC against the sensor capacitance
 ========================== ============================== =========================================
 
 Crossings
@@ -118,3 +121,122 @@ amplitude.
 
 A first run with 2 ms between each toggle and the next pulse failed every row as not measured, because
 ``out`` was still 4.3 mV from its baseline, outside the 1 % band of 2.9 mV, in the 1 us before the next charge.
+
+Linearity
+---------
+
+``bench/linearity_record.spice`` injects 16 charges from 1,000 to 80,000 electrons, 12 peaking times apart,
+then 400,000 electrons after 4 ms of settling, and a 40,000 electron check pulse 4 ms after that. The settling
+before the overload lets the baseline restorer take back the shift that the sweep's pulses leave, which reached
+7.6 mV at tt on the 2 us range. Pacing sources hold the step near a 200th of the peaking time over the sweep,
+the first 40 peaking times of the overload and the check pulse, and let the settling pass at 0.5 us.
+``measure/linearity_record.tcl`` fits the best line through the eight charges up to 40,000 electrons, gives the
+integral nonlinearity as the largest distance from it over the line's value at 40,000 electrons, and finds the
+charge at which the peak first lies 1 % and 5 % off the line, from 40,000 electrons upwards, by linear
+interpolation between the sweep's charges. The recovery time runs from the overload's edge until ``out`` stays
+within 1 % of the sweep's 40,000 electron peak of the level before the edge.
+
+The run was ``make linearity_record`` (``signoff run runs/linearity_record.toml -j 2 -v``) at tt and ss_hot on
+the schematic, and took 264 s of wall time. It ended SIGNOFF PASS. Each cell gives the 2 us range, then the 0.5
+us range.
+
+=================================================== ================ ================ ================
+figure                                              limit            tt               ss_hot
+=================================================== ================ ================ ================
+peak, 40,000 e in the sweep (mV)                    240 to 360       292.7, 295.7     277.2, 278.5
+slope of the line to 40,000 e (uV/e)                printed          7.322, 7.394     6.947, 6.982
+integral nonlinearity, 1,000 to 40,000 e (%)        at most 1        0.043, 0.082     0.489, 0.507
+peak at 60,000 e against the line (%)               printed          -0.79, -0.57     -11.0, -12.0
+peak at 80,000 e against the line (%)               printed          -7.6, -8.9       -26.3, -27.6
+charge of 1 % departure (e)                         printed          61,750, 62,570   42,210, 41,810
+charge of 5 % departure (e)                         printed          75,460, 73,650   51,820, 50,900
+largest excursion after 400,000 e (mV)              printed          635.6, 635.3     453.6, 454.1
+recovery to 1 % after 400,000 e (us)                printed          11.3, 3.3        13.4, 2.8
+check peak, 40,000 e after the overload (mV)        240 to 360       292.7, 294.9     277.1, 277.8
+check peaking time (ns)                             1500 to 2500,    1828, 495.2      2087, 556.0
+                                                    375 to 625
+check peak against the sweep's (%)                  printed          -0.00, -0.26     -0.03, -0.22
+=================================================== ================ ================ ================
+
+The peak falls below the line because ``s2`` runs out of headroom under ``vdd``. In a development run of the same
+deck at tt with the stage nodes saved, ``s2`` rested at 0.98 V on the 2 us range and rose by 621 mV at 80,000
+electrons, 9 % short of its slope at small charges, while ``amp`` and ``sh`` stayed linear and ``s1`` came within
+2 % of its slope. At ss_hot the peak stays within 1 % of the line only to about 42,000 electrons, so the 40,000
+electron peak stands at the edge of compression there and the integral nonlinearity to 40,000 electrons is 0.5 %,
+against 0.04 to 0.08 % at tt. The overload's excursion of ``out`` is held to 636 mV at tt and 454 mV at ss_hot,
+and ``out`` returns to the band within seven peaking times. Four milliseconds later the check pulse repeats the
+sweep's 40,000 electron pulse within 0.3 %, and the baseline stands within 0.5 mV of its level before the
+overload.
+
+A first run at tt placed the overload directly after the sweep and measured its recovery from the baseline that
+the sweep had left. That baseline was still returning at the restorer's pace, so ``out`` left the 2.9 mV band
+again about 1 ms after the overload and stood 7.2 mV from that level 3.9 ms after it, which would have been read
+as the overload's recovery. The first reading of that record found no edge at the 1,000 electron step, which is
+less than the default level tolerance of 0.1 % of the injection's span, so the record's script tells levels apart
+at 0.001 %.
+
+Noise
+-----
+
+The noise record runs the main configuration's ``bench/enc.spice`` unchanged, so that its figures are those of
+the ENC rows: ``.noise`` from 1 Hz to 100 MHz at 20 points a decade, with the leakage's shot noise, referred to
+the input through the gain per electron of a 4,000 electron pulse from a transient of the same deck. Bench
+``enc`` sweeps the sensor capacitance at tt and ss_hot on both ranges, and bench ``spectrum`` records the
+spectrum with a 3 pF sensor at tt. After every run ``measure/poly_noise.tcl`` lists the poly resistors of the
+deck that signoff wrote into the run's folder, with the cells it includes, and fails unless each of them has a
+body with noise above zero in the run's noise summary. ``make noise_record`` then plots the two spectra to
+``doc/noise.png`` with ``doc/noise.gp``.
+
+The run was ``make noise_record`` (``signoff run runs/noise_record.toml -j 2 -v``) on the schematic. It took 193
+s of wall time and ended SIGNOFF PASS. All 94 poly resistors made noise in each of the 26 runs. The
+specification's ENC rows at 3 pF and ss_hot are repeated with their limits and met.
+
+========== ====================== ====================== ====================== ======================
+sensor     ENC, tt, 2 us (e rms)  ENC, tt, 0.5 us        ENC, ss_hot, 2 us      ENC, ss_hot, 0.5 us
+========== ====================== ====================== ====================== ======================
+1 pF       203.1                  216.7                  216.7                  229.1
+2 pF       217.6                  252.4                  230.6                  263.5
+3 pF       237.3                  296.4                  249.5 (limit 300)      306.1 (limit 400)
+5 pF       288.2                  396.6                  298.6                  404.3
+7 pF       348.3                  503.3                  357.1                  509.8
+10 pF      447.2                  666.2                  454.2                  671.9
+========== ====================== ====================== ====================== ======================
+
+========================================= ====================== ======================
+figure at tt                              2 us                   0.5 us
+========================================= ====================== ======================
+gain per electron, 1 pF and 10 pF (uV/e)  7.332, 7.236           7.470, 6.705
+poly resistors' share of the noise power  27.8 % (1 pF),         32.6 % (1 pF),
+                                          6.5 % (10 pF)          4.3 % (10 pF)
+========================================= ====================== ======================
+
+ENC rises with the sensor capacitance by about 30 e per pF from 3 to 10 pF on the 2 us range and 53 e per pF on
+the 0.5 us range, as series noise does, which the shorter peaking time weighs more. The gain per electron falls
+by 1.3 % from 1 to 10 pF on the 2 us range and by 10 % on the 0.5 us range. Sensors above 5 pF lie outside the
+range over which the specification holds the charge amplifier's phase margin. The 3 pF sensor at tt on the 2 us
+range gives 237.3 e, above the specification's stretch goal of 200 e. This ENC comes from the schematic core and
+reads 3.5 e below the extracted core's 240.8 e in the main configuration.
+
+The output spectrum at tt with the 3 pF sensor:
+
+========================================= ====================== ======================
+figure                                    2 us                   0.5 us
+========================================= ====================== ======================
+density at 1 Hz (nV/rtHz)                 75,050                 75,040
+density at 100 Hz (nV/rtHz)               16,950                 15,390
+density at 10 kHz (nV/rtHz)               3,974                  1,817
+density at 1 MHz (nV/rtHz)                246.4                  1,496
+share of the power from 1 Hz to 1 kHz     4.35 %                 2.07 %
+output noise, 1 Hz to 100 MHz (uV rms)    1,735.7                2,172.7
+against ngspice's ``onoise_total``        1.00026                1.00026
+========================================= ====================== ======================
+
+The density has no peak in the shaper's band. It keeps rising below 1 kHz, to the same 75 uV/rtHz at 1 Hz on
+both ranges, and it shows a shelf from about 10 to 100 kHz on the 2 us range and a broad maximum near 500 kHz
+on the 0.5 us range before the integrator's roll-off. The power below 1 kHz is a small share of the total, so
+it moves the ENC little, but the rise towards 1 Hz means that the noise reaching ``out`` is not shaped by the
+CR differentiator alone. Its source has not been traced in this run.
+
+.. image:: noise.png
+
+The plot is drawn by ``make noise_record`` from the two spectra of the same run, on the schematic.

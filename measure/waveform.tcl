@@ -28,12 +28,17 @@ proc waveform::run_file {name} {
     file join $::env(SIGNOFF_DIR) $name
 }
 
-proc waveform::columns {path names} {
+proc waveform::text {path} {
     if {[catch {open $path} channel]} {
         error "cannot read $path"
     }
     set text [read $channel]
     close $channel
+    return $text
+}
+
+proc waveform::columns {path names} {
+    set text [text $path]
 
     # Demand the final newline, since a file cut inside its last field still parses.
     if {![string match *\n $text]} {
@@ -253,7 +258,7 @@ proc waveform::noise_rms {frequencies densities} {
     expr {sqrt($power)}
 }
 
-proc waveform::inl {charges amplitudes} {
+proc waveform::line {charges amplitudes} {
     set count [llength $charges]
     if {$count < 3} {
         error "a linearity fit needs three charges or more"
@@ -272,9 +277,13 @@ proc waveform::inl {charges amplitudes} {
     }
     set slope [expr {($count * $product_sum - $charge_sum * $amplitude_sum) /
         ($count * $square_sum - $charge_sum * $charge_sum)}]
-    set offset [expr {($amplitude_sum - $slope * $charge_sum) / $count}]
+    list $slope [expr {($amplitude_sum - $slope * $charge_sum) / $count}]
+}
 
-    # largest deviation from it
+proc waveform::inl {charges amplitudes} {
+    lassign [line $charges $amplitudes] slope offset
+
+    # largest deviation from the line
     set worst 0.0
     foreach charge $charges amplitude $amplitudes {
         set worst [expr {max($worst, abs($amplitude - $slope * $charge - $offset))}]
@@ -312,11 +321,7 @@ proc waveform::report {figures} {
 }
 
 proc waveform::noise_shares {path} {
-    if {[catch {open $path} channel]} {
-        error "cannot read $path"
-    }
-    set text [read $channel]
-    close $channel
+    set text [text $path]
 
     # integrated output noise of each poly resistor body and head
     set total {}
@@ -350,11 +355,7 @@ proc waveform::noise_shares {path} {
 }
 
 proc waveform::planned_stop {path} {
-    if {[catch {open $path} channel]} {
-        error "cannot read $path"
-    }
-    set text [string trim [read $channel]]
-    close $channel
+    set text [string trim [text $path]]
     if {![regexp {^stop = (\S+)$} $text - value]} {
         error "$path does not give the planned stop time"
     }
@@ -371,4 +372,75 @@ proc waveform::complete {times stop} {
 proc waveform::window_end {pulse} {
     variable undershoot_window
     expr {[dict get $pulse peak_time] + $undershoot_window * [dict get $pulse peaking_time]}
+}
+
+# Out must lie inside the band over the 1 us baseline window of the next charge, so that a record too short
+# to settle fails rather than reads low.
+proc waveform::recovery {times values start next band} {
+    variable baseline_window
+    set baseline [mean $times $values [expr {$start - $baseline_window}] $start]
+    set quiet [expr {$next - $baseline_window}]
+    if {$quiet <= $start} {
+        error "the next charge at [microseconds $next] us leaves no settled window after [microseconds $start] us"
+    }
+
+    # largest excursion and last exit from the band
+    set excursion 0.0
+    set outside {}
+    set index [lsearch -sorted -real -bisect $times $start]
+    set count [llength $times]
+    for {incr index} {$index < $count && [lindex $times $index] < $next} {incr index} {
+        set deviation [expr {[lindex $values $index] - $baseline}]
+        if {abs($deviation) > abs($excursion)} {
+            set excursion $deviation
+        }
+        if {abs($deviation) > $band} {
+            set outside $index
+        }
+    }
+    if {$outside eq {}} {
+        set settled $start
+    } else {
+        if {[lindex $times $outside] >= $quiet} {
+            set level [mean $times $values $quiet $next]
+            error "out is still [format %.3g [expr {1e3 * ($level - $baseline)}]] mV from its baseline over the\
+                1 us before the charge at [microseconds $next] us, outside the band of\
+                [format %.3g [expr {1e3 * $band}]] mV"
+        }
+
+        # crossing into the band after the last sample outside it
+        lassign [lrange $times $outside $outside+1] t0 t1
+        lassign [lrange $values $outside $outside+1] v0 v1
+        set d0 [expr {abs($v0 - $baseline)}]
+        set d1 [expr {abs($v1 - $baseline)}]
+        set settled [expr {$d0 == $d1 ? $t1 : $t0 + ($t1 - $t0) * ($d0 - $band) / ($d0 - $d1)}]
+    }
+    dict create baseline $baseline excursion $excursion settling [expr {$settled - $start}] \
+        shift [expr {[mean $times $values $quiet $next] - $baseline}]
+}
+
+# The first charge from start upwards whose peak lies share percent or more off the line, found by linear
+# interpolation of the deviation between that charge and the one below it.
+proc waveform::departure {charges amplitudes slope offset start share} {
+    set previous {}
+    foreach charge $charges amplitude $amplitudes {
+        if {$charge < $start} {
+            continue
+        }
+        set expected [expr {$slope * $charge + $offset}]
+        if {$expected <= 0} {
+            error "the line is not positive at [format %g $charge] electrons"
+        }
+        set deviation [expr {100.0 * ($amplitude - $expected) / $expected}]
+        if {abs($deviation) >= $share} {
+            if {$previous eq {}} {
+                error "the peak at [format %g $charge] electrons already lies [format %.3g $deviation] % off the line"
+            }
+            lassign $previous below below_deviation
+            set target [expr {$deviation > 0 ? $share : -$share}]
+            return [expr {$below + ($charge - $below) * ($target - $below_deviation) / ($deviation - $below_deviation)}]
+        }
+        set previous [list $charge $deviation]
+    }
+    error "the peak stays within $share % of the line up to [format %g [lindex $charges end]] electrons"
 }
