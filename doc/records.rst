@@ -125,11 +125,12 @@ A first run with 2 ms between each toggle and the next pulse failed every row as
 Linearity
 ---------
 
-``bench/linearity_record.spice`` injects 16 charges from 1,000 to 80,000 electrons, 12 peaking times apart,
-then 400,000 electrons after 4 ms of settling, and a 40,000 electron check pulse 4 ms after that. The settling
-before the overload lets the baseline restorer take back the shift that the sweep's pulses leave, which reached
-7.6 mV at tt on the 2 us range. Pacing sources hold the step near a 200th of the peaking time over the sweep,
-the first 40 peaking times of the overload and the check pulse, and let the settling pass at 0.5 us.
+``bench/linearity_record.spice`` injects 16 charges from 1,000 to 80,000 electrons, 12 peaking times apart, then
+400,000 electrons after 4 ms of settling, and a 40,000 electron check pulse 4 ms after that. The settling before
+the overload lets the baseline restorer take back the shift that the sweep's pulses leave, which reached 7.6 mV
+at tt on the 2 us range. Pacing sources hold the step near a 200th of the peaking time over the sweep, the first
+40 peaking times of the overload and the check pulse, and let the settling pass at 0.5 us. In a development run
+at tt the sweep's steps averaged 9.0 ns on the 2 us range and 2.25 ns on the 0.5 us range.
 ``measure/linearity_record.tcl`` fits the best line through the eight charges up to 40,000 electrons, gives the
 integral nonlinearity as the largest distance from it over the line's value at 40,000 electrons, and finds the
 charge at which the peak first lies 1 % and 5 % off the line, from 40,000 electrons upwards, by linear
@@ -137,8 +138,8 @@ interpolation between the sweep's charges. The recovery time runs from the overl
 within 1 % of the sweep's 40,000 electron peak of the level before the edge.
 
 The run was ``make linearity_record`` (``signoff run runs/linearity_record.toml -j 2 -v``) at tt and ss_hot on
-the schematic, and took 264 s of wall time. It ended SIGNOFF PASS. Each cell gives the 2 us range, then the 0.5
-us range.
+the schematic, and took 264 s of wall time. It ended SIGNOFF PASS. Each cell gives the 2 us range, then the
+0.5 us range.
 
 =================================================== ================ ================ ================
 figure                                              limit            tt               ss_hot
