@@ -188,8 +188,8 @@ deck that signoff wrote into the run's folder, with the cells it includes, and f
 body with noise above zero in the run's noise summary. ``make noise_record`` then plots the two spectra to
 ``doc/noise.png`` with ``doc/noise.gp``.
 
-The run was ``make noise_record`` (``signoff run runs/noise_record.toml -j 2 -v``) on the schematic. It took 188
-s of wall time and ended SIGNOFF PASS. All 94 poly resistors made noise in each of the 26 runs. The
+The run was ``make noise_record`` (``signoff run runs/noise_record.toml -j 2 -v``) on the schematic. It took
+188 s of wall time and ended SIGNOFF PASS. All 94 poly resistors made noise in each of the 26 runs. The
 specification's ENC rows at 3 pF and ss_hot are repeated with their limits and met.
 
 ========== ====================== ====================== ====================== ======================
