@@ -130,6 +130,40 @@ at 27 C by design. The sensor's leakage takes its share of Isat, so the mean cha
 clear is Isat less the leakage. With 100 pA of leakage that is about 243 pA, or some 38,000 hits of 40,000
 electrons each second, by this analysis.
 
+Linearity and overload
+----------------------
+
+``make linearity_record`` sweeps the charge from 1,000 to 80,000 electrons at tt and ss_hot on the schematic.
+The peak follows a line to within 0.08 % at tt and 0.51 % at ss_hot from 1,000 to 40,000 electrons. Above
+that the second integrator stage meets its headroom under the supply, and the peak falls 1 % below the line at
+about 62,000 electrons at tt and 42,000 electrons at ss_hot, and 5 % below at about 74,000 and 51,000
+electrons. After 400,000 electrons ``out`` is back within 1 % of a 40,000 electron peak of its baseline within
+11.3 us (2 us range) and 3.3 us (0.5 us range) at tt, and 13.4 us and 2.8 us at ss_hot, and the next
+40,000 electron pulse meets its peak and peaking-time windows.
+
+Noise
+-----
+
+``make noise_record`` integrates ``.noise`` of the chain from 1 Hz on the schematic, with 100 pA of leakage.
+
+============= ========== ============ ============== ================
+sensor (pF)   tt, 2 us   tt, 0.5 us   ss_hot, 2 us   ss_hot, 0.5 us
+============= ========== ============ ============== ================
+1             203.1      216.7        216.7          229.1
+2             217.6      252.4        230.6          263.5
+3             237.3      296.4        249.5          306.1
+5             288.2      396.6        298.6          404.3
+7             348.3      503.3        357.1          509.8
+10            447.2      666.2        454.2          671.9
+============= ========== ============ ============== ================
+
+The table gives ENC in electrons rms. The 3 pF figures of this run on the schematic lie 1 to 3 % below those
+of the electrical characteristics, which have the extracted core in the chain.
+
+.. image:: noise.png
+
+The output noise density at tt on both ranges (``make noise_record``, schematic).
+
 Area
 ----
 

@@ -133,16 +133,18 @@ Runs too long for CI have their own configurations under `runs/` and are recorde
     make crossings
     make sink_current
     make range_change
+    make linearity_record
+    make noise_record
 
 ## Files
 
 | folder | contents |
 |---|---|
 | `spice/` | one subcircuit a block: `bias`, `csa`, `shaper`, `ota`, `attenuator`, `integrator`, `buffer`, and the top cell `hunshape` |
-| `bench/` | ngspice testbenches: `pulse`, `enc`, `power`, `startup`, `linearity`, the loop benches `csa_loop`, `shaper_loop`, `integrator_loop`, `bias_loop`, `restorer_loop`, the block benches `ota_dc`, `gmc_ac`, `shaper_ac`, and `sink_current` and `range_change` for the long runs |
+| `bench/` | ngspice testbenches: `pulse`, `enc`, `power`, `startup`, `linearity`, the loop benches `csa_loop`, `shaper_loop`, `integrator_loop`, `bias_loop`, `restorer_loop`, the block benches `ota_dc`, `gmc_ac`, `shaper_ac`, and `sink_current`, `range_change` and `linearity_record` for the long runs |
 | `measure/` | Tcl measurement of peak, baseline, peaking time, undershoot, gain ratio, ENC and linearity from the files the benches write |
 | `layout/` | the Magic script of the core and the script of its picture |
 | `signoff/` | the configurations of the chain and of the drawn core, the locked limits and the pending list |
 | `runs/` | the configurations of the long runs outside CI |
 | `tests/` | tcltest suite of the measurement code, its inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | the design review table, the design failures met, the records of the long runs, the pulse plot and the layout picture |
+| `doc/` | the design review table, the design failures met, the records of the long runs, the datasheet, the pulse, corner and noise plots with their gnuplot scripts, and the layout picture |
