@@ -142,8 +142,8 @@ Runs too long for CI have their own configurations under `runs/` and are recorde
 |---|---|
 | `spice/` | one subcircuit a block: `bias`, `csa`, `shaper`, `ota`, `attenuator`, `integrator`, `buffer`, and the top cell `hunshape` |
 | `bench/` | ngspice testbenches: `pulse`, `enc`, `power`, `startup`, `linearity`, the loop benches `csa_loop`, `shaper_loop`, `integrator_loop`, `bias_loop`, `restorer_loop`, the block benches `ota_dc`, `gmc_ac`, `shaper_ac`, and `sink_current`, `range_change` and `linearity_record` for the long runs |
-| `measure/` | Tcl measurement of peak, baseline, peaking time, undershoot, gain ratio, ENC and linearity from the files the benches write |
-| `layout/` | the Magic script of the core and the script of its picture |
+| `measure/` | Tcl measurement of peak, baseline, peaking time, undershoot, gain ratio, ENC, linearity, recovery, noise spectra and the poly resistors' noise shares from the files the benches write |
+| `layout/` | the Magic script of the core, the script of its picture and the device-area sum (`make area`) |
 | `signoff/` | the configurations of the chain and of the drawn core, the locked limits and the pending list |
 | `runs/` | the configurations of the long runs outside CI |
 | `tests/` | tcltest suite of the measurement code, its inputs in `tests/cases/`, planted faults in `tests/faults/` |
