@@ -4,7 +4,7 @@ PULSE_DIR := build/signoff/hunshape.sim.pulse/spec/pulse
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all plotter pulse layout picture test unit signoff crossings sink_current range_change runs clean
+.PHONY: all plotter pulse layout model picture test unit signoff crossings sink_current range_change runs clean
 
 all: pulse
 
@@ -13,7 +13,7 @@ plotter:
 	command -v gnuplot >/dev/null || { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends gnuplot-nox >/dev/null; }
 
 # the chain's pulse at typical on both ranges, with the extracted core
-pulse: plotter layout
+pulse: plotter layout model
 	$(SIGNOFF) sim signoff/hunshape.toml pulse --corner tt --samples 0
 	mkdir -p build/pulse
 	cp $(PULSE_DIR)/tt_rng_0/pulse.dat build/pulse/rng0.dat
@@ -26,6 +26,11 @@ layout:
 	$(MAGIC) layout/csa.tcl </dev/null
 	test -s build/layout/csa.gds
 
+# the Verilog-A model, which signoff loads into every simulation
+model:
+	mkdir -p build/model
+	openvaf model/hunshape.va -o build/model/hunshape.osdi
+
 picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/csa.gds doc/csa_layout.png
 
@@ -34,7 +39,7 @@ test: unit signoff
 unit:
 	tclsh tests/all.tcl
 
-signoff: layout
+signoff: layout model
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # runs too long for CI, each with its own configuration under runs/

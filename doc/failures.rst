@@ -149,6 +149,31 @@ Stage-2 load pair near triode at the fast hot corners
    the crossings is met, the 353 mV error is at most 1.5 %, the 135 mV error fell from 8.3 % to 2.7 % at
    ss_hot, and the ENC at ss_hot on the 2 us range fell from 265 to 252 e.
 
+Model
+-----
+
+Feedback transistor without a saturating current
+   The plan took Mf's current to saturate at Isat, which would limit the count rate to Isat less the leakage. The
+   model bench's leakage sweep shows otherwise: V(in) less V(amp) grows as the logarithm of the current, 4.3 mV at
+   40 pA, 13.6 mV at 160 pA and 20.2 mV at 280 pA at tt, because Mf's gate and drain stay put while its source
+   follows ``amp``. It conducts as a diode and saturates only for a rising ``amp``. The model carries the measured
+   diode law, and its count-rate limit is the amplifier's output floor instead.
+
+Model peak high on the 0.5 us range
+   Each stage fitted as one pole from the complex response at 1 / (pi peaking time) read the amplifier and mirror
+   poles as gain, giving a first stage gain of 2.13 against 2.01 on the 2 us range, and the model's peak on the
+   0.5 us range was 9.5 % above the transistors' at tt. Gains read an eighth below that frequency and poles from
+   the response's magnitude there gave 3.5 % at tt and 6.5 % at ff_hot, with a peaking time 23 % short. A further
+   pole behind each stage, fitted with the stage's own from the complex response, gives 3.3 % and 5.7 % with the
+   peaking time 3 to 4 % short. In a separate run of the model's own AC on the fitted values of tt, its response
+   stayed within 1 % of the chain's between 10 kHz and 630 kHz, and above 1 MHz the chain kept up to 1.9 times the
+   model's, from the attenuators' lead capacitors. Not fixed; see the pending list.
+
+DC sweeps slow in the model bench
+   With the operating-point settings that signoff gives every run, each point of the leakage sweep and of the
+   units' sweeps needed gmin and source stepping, and the two sweeps took 52 and 40 s at tt. They run on 8 and 34
+   points in place of 15 and 162.
+
 Layout
 ------
 

@@ -1,0 +1,146 @@
+Verilog-A model
+===============
+
+``model/hunshape.va`` is a behavioural model of the chain with the IP's pins, for the microcontroller's
+simulations. ``make model`` compiles it with OpenVAF into ``build/model/hunshape.osdi``, which signoff loads into
+every simulation (``[spice] osdi`` in ``signoff/hunshape.toml``). The model holds one internal node for each
+stage's state and is built from ``ddt`` on those nodes alone, because OpenVAF compiles ``cross``, ``timer``,
+``transition``, ``idtmod`` and ``absdelay`` and then simulates them wrongly.
+
+Stages
+------
+
+The input pin is a virtual ground at ``va`` through ``input_conductance``, and the current that it takes is
+the charge amplifier's input current. The node ``feedback`` holds the voltage across Cf, V(in) less V(amp).
+Cf integrates the input current and Mf discharges it. Mf's gate and drain stay put while its source follows
+``amp``, so it conducts as a diode, ``isat (exp(V / slope_voltage) - 1)``. Its current rises exponentially
+as ``amp`` falls and stops at ``isat`` as ``amp`` rises. Beyond ``feedback_limit`` the amplifier's output
+floor is reached and further charge is lost, which sets the model's count-rate limit.
+
+The pole-zero network puts ``pole_zero_ratio`` times (Cf dV/dt + ``pole_zero_match`` times Mf's current) into the
+shaper's virtual ground. With a match of one this is the input current times N exactly, whatever Mf does, and
+a match away from one leaves the undershoot that the transistors show. The shaper is Rs parallel Cs. Each
+Gm-C stage integrates its input set's current against its load set's, with a gain and a time constant, and
+each set's current stops at its limit as a tanh. The first stage's input is the shaper's output less the
+restorer's reference. Behind the shaper and each stage one further pole (``delay_*``) stands for the stage's
+own amplifier and mirror poles. The restorer integrates the second stage's output into the first stage's
+reference with the loop's time constant ``restore_tau``. The follower gives ``follower_gain`` times the second
+stage's level less ``follower_offset`` through ``output_resistance``. The supply draws ``supply_current`` and
+``iref`` is a resistive load.
+
+The range pin selects every value with a suffix ``_2us`` or ``_0p5us`` through a smooth step at half the
+supply, so a toggle of ``rng`` moves every time constant and gain as the pin does in the chain.
+
+Parameters
+----------
+
+Every parameter is an instance parameter, so a corner's fitted values are given on the instance line. Each is
+fitted by the ``model`` bench at the corner it runs, from the runs in the next section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Parameters
+     - Meaning
+     - Fitted from
+   * - ``va``, ``vb``, ``follower_offset``, ``supply_current``
+     - rest levels of ``in`` and ``s2``, the follower's shift, the supply current
+     - operating point of the chain
+   * - ``cf_*``
+     - Cf on each range
+     - csa admittance at 2 kHz
+   * - ``isat``, ``slope_voltage``
+     - Mf's diode law
+     - leakage swept from 0 to 280 pA
+   * - ``pole_zero_match``
+     - ratio of Mpz's current to Cpz's, against Mf and Cf
+     - shaper response at 200 Hz, below the csa pole
+   * - ``rs_*``, ``cs_*``, ``delay_shaper_*``
+     - shaper pole and its further pole, with ``pole_zero_ratio`` = 8
+     - shaper response an eighth below, and at, 1 / (pi peaking time)
+   * - ``gain1_*``, ``tau1_*``, ``delay1_*``, ``gain2_*``, ``tau2_*``, ``delay2_*``
+     - each Gm-C stage
+     - as the shaper, from ``s1`` / ``sh`` and ``s2`` / ``s1``
+   * - ``limit1_*``, ``limit2_*``
+     - each set's current limit, in volts at its input
+     - one unit on the wide and on the narrow taps, swept
+   * - ``follower_gain``
+     - follower gain into 2 pF
+     - ``out`` / ``s2`` an eighth below 1 / (pi peaking time)
+   * - ``restore_tau``
+     - restorer loop time constant
+     - ``s2`` / ``sh`` at 50 Hz against the stages' gain
+
+``feedback_limit``, ``input_conductance``, ``output_resistance`` and ``reference_resistance`` keep their
+defaults (0.3 V, 1 mS, 2 kohm, 500 kohm).
+
+The model bench
+---------------
+
+The command bench ``model`` (``tclsh measure/model.tcl``) runs at each corner. It writes each deck from a
+template under ``bench/model/`` with the corner's ``$SIGNOFF_HEADER`` and the cells of ``$SIGNOFF_NETLIST``,
+runs ngspice in ``$SIGNOFF_DIR`` one deck at a time, and fails when any run ends in an error or writes a short
+record. The fits are ``measure/fit.tcl``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Deck
+     - Circuit and analysis
+     - Gives
+   * - ``feedback_dc``
+     - ``bias``, ``csa``, ``shaper`` and ``integrator``, leakage swept in DC on the 2 us range
+     - Mf's law
+   * - ``unit_dc``
+     - one ``attenuator`` and ``ota`` unit on the wide taps and one on the narrow taps, on ``bias``, swept in DC
+     - the limits
+   * - ``chain_ac``
+     - ``hunshape`` with the pulse bench's sensor, range drive and load, operating point and AC from 10 Hz to
+       10 MHz, on each range
+     - levels, every stage's gain and poles, the pole-zero match and the restorer
+   * - ``model_pulse``
+     - the model with the fitted parameters and the pulse bench's sources, 40,000 electrons, on each range
+     - ``peak_2us_mv``, ``peak_0p5us_mv``
+   * - ``chain_pulse``
+     - ``hunshape`` with the same sources, on each range
+     - the transistors' peaks
+
+The bench prints ``error_2us_pct`` and ``error_0p5us_pct``, the model's peak against the transistors' in
+percent of the latter, the model's peaks and peaking times, and the chain's (``chain_peak_*``,
+``chain_tpeak_*``). The fitted values are left in ``parameters.txt`` in the run folder. A corner takes about
+70 s of one core.
+
+Agreement
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - error, 2 us
+     - error, 0.5 us
+     - model peak, 2 us
+     - model peak, 0.5 us
+   * - tt
+     - 0.55 %
+     - 3.28 %
+     - 291.8 mV
+     - 296.0 mV
+   * - ff_hot
+     - 1.89 %
+     - 5.72 %
+     - 308.4 mV
+     - 314.6 mV
+
+The figures come from ``signoff sim signoff/hunshape.toml model --corner tt`` and ``--corner ff_hot``, with
+the extracted core in the chain and every other cell from its schematic. The model is high on the 0.5 us
+range. Its small-signal response from ``in`` to ``out`` stays within 1 % of the chain's from 10 kHz to
+630 kHz at tt, and it is as linear as the chain (4,000 electrons give a tenth of the 40,000 electron peak within
+0.5 % in both), but above 1 MHz the chain keeps up to 1.9 times the model's response, from the attenuators'
+lead capacitors, and the pulse's shape differs. The model's peaking time is 2 to 4 % short of the chain's.
+
+Not modelled: the outputs' voltage swings, the range switches' charge injection, noise, and the seeded pulse
+train for pile-up records.

@@ -1,0 +1,128 @@
+source [file join [file dirname [info script]] fit.tcl]
+
+namespace eval model {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable osdi [file join $root build model hunshape.osdi]
+    variable pole_zero_ratio 8
+    variable peaking {0 2e-6 1 0.5e-6}
+    variable labels {0 2us 1 0p5us}
+}
+
+proc model::setting {name} {
+    if {![info exists ::env($name)] || $::env($name) eq {}} {
+        error "$name is not set"
+    }
+    return $::env($name)
+}
+
+# A deck is a template under bench/model with the corner's header, and the cells where it simulates them,
+# after its title line.
+proc model::deck {template run range {cells 1} {replacements {}}} {
+    variable root
+    set channel [open [file join $root bench model $template.spice]]
+    set text [read $channel]
+    close $channel
+    set lines [split $text \n]
+    set body [join [lrange $lines 1 end] \n]
+    if {![regsub -line {^\.param rng=0$} $body ".param rng=$range" body]} {
+        error "bench/model/$template.spice sets no range"
+    }
+    set body [string map [list \$ROOT $root \$RUN $run {*}$replacements] $body]
+    set includes [list ".include \"[setting SIGNOFF_HEADER]\""]
+    if {$cells} {
+        lappend includes ".include \"[setting SIGNOFF_NETLIST]\""
+    }
+    set path [waveform::run_file $run.spice]
+    set channel [open $path w]
+    puts $channel [lindex $lines 0]
+    puts $channel [join $includes \n]
+    puts -nonewline $channel $body
+    close $channel
+    return $path
+}
+
+# ngspice can end with status 0 after an error, so its log is read too.
+proc model::simulate {path} {
+    set log [file rootname $path].log
+    set here [pwd]
+    cd [setting SIGNOFF_DIR]
+    set failed [catch {exec ngspice -b [file tail $path] > $log 2>@1}]
+    cd $here
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    if {$failed} {
+        error "ngspice failed on [file tail $path], see [file tail $log]"
+    }
+    foreach line [split $text \n] {
+        if {[regexp {^\s*Error} $line]} {
+            error "ngspice reported on [file tail $path]: [string trim $line]"
+        }
+    }
+}
+
+proc model::peak {run} {
+    lassign [waveform::columns [waveform::run_file $run.dat] {time v(out) v(qstep)}] times output injection
+    waveform::complete $times [waveform::planned_stop [waveform::run_file ${run}_stop.txt]]
+    set edges [waveform::edges $times $injection]
+    if {[llength $edges] != 1} {
+        error "$run.dat holds [llength $edges] charge edges where one was injected"
+    }
+    waveform::pulse $times $output [lindex $times 0] [lindex $edges 0] [lindex $times end]
+}
+
+proc model::run {} {
+    variable osdi
+    variable pole_zero_ratio
+    variable peaking
+    variable labels
+    set celsius [waveform::number [setting SIGNOFF_TEMP]]
+    if {![file exists $osdi]} {
+        error "$osdi is not built"
+    }
+
+    # block runs on the transistors
+    simulate [deck feedback_dc feedback 0]
+    set feedback [fit::feedback [waveform::run_file feedback.dat] $celsius]
+    simulate [deck unit_dc unit 0]
+    set limits [dict create wide [fit::limit [waveform::run_file unit_wide.dat]] \
+        narrow [fit::limit [waveform::run_file unit_narrow.dat]]]
+    set ranges {}
+    foreach range {0 1} {
+        simulate [deck chain_ac response_rng$range $range]
+        lappend ranges [fit::stages [waveform::run_file response_rng$range.dat] [dict get $peaking $range] $pole_zero_ratio]
+    }
+    set levels [fit::levels [waveform::run_file response_rng0_levels.txt]]
+    set parameters [fit::parameters $feedback $limits $levels $ranges]
+    set channel [open [waveform::run_file parameters.txt] w]
+    dict for {name value} $parameters {
+        puts $channel "$name = [format %.8g $value]"
+    }
+    close $channel
+
+    # model and transistor chain on both ranges
+    set figures {}
+    set errors {}
+    foreach range {0 1} {
+        set label [dict get $labels $range]
+        simulate [deck model_pulse model_rng$range $range 0 \
+            [list \$PARAMETERS \n[fit::instance $parameters]]]
+        simulate [deck chain_pulse chain_rng$range $range]
+        set model [peak model_rng$range]
+        set chain [peak chain_rng$range]
+        set model_mv [expr {1e3 * [dict get $model amplitude]}]
+        set chain_mv [expr {1e3 * [dict get $chain amplitude]}]
+        lappend errors error_${label}_pct [fit::error_pct $model_mv $chain_mv]
+        lappend figures peak_${label}_mv $model_mv chain_peak_${label}_mv $chain_mv \
+            tpeak_${label}_ns [expr {1e9 * [dict get $model peaking_time]}] \
+            chain_tpeak_${label}_ns [expr {1e9 * [dict get $chain peaking_time]}]
+    }
+    waveform::report [concat $errors $figures]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {model::run} message]} {
+        puts stderr "model: $message"
+        exit 1
+    }
+}

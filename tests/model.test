@@ -1,0 +1,126 @@
+package require tcltest
+namespace import tcltest::test
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+source [file join $root measure model.tcl]
+
+proc relative {value expected share} {
+    near $value $expected [expr {abs($share * $expected)}]
+}
+
+proc stages_of {name {peaking 2e-6}} {
+    fit::stages [case $name] $peaking 8
+}
+
+# Each case reads its records from a run folder, as the model bench does.
+proc folder {files} {
+    set directory [file join $::root build tests run]
+    file delete -force $directory
+    file mkdir $directory
+    foreach {name target} $files {
+        file copy [case $name] [file join $directory $target]
+    }
+    set ::env(SIGNOFF_DIR) $directory
+}
+
+# stage fit
+
+test fit-stages {the stages of a known small-signal chain come back} -body {
+    set fitted [stages_of model_response.dat]
+    set known [cases::model_stages]
+    list [relative [dict get $fitted cf] [dict get $known cf] 1e-3] \
+        [relative [dict get $fitted conductance] [dict get $known conductance] 1e-3] \
+        [relative [dict get $fitted rs] [dict get $known rs] 3e-3] \
+        [relative [dict get $fitted cs] [dict get $known cs] 3e-3] \
+        [relative [dict get $fitted gain1] [dict get $known gain1] 3e-3] \
+        [relative [dict get $fitted tau1] [dict get $known tau1] 3e-3] \
+        [relative [dict get $fitted gain2] [dict get $known gain2] 3e-3] \
+        [relative [dict get $fitted tau2] [dict get $known tau2] 3e-3] \
+        [relative [dict get $fitted follower] [dict get $known follower] 1e-3] \
+        [relative [dict get $fitted restore_tau] [dict get $known restore_tau] 1e-2] \
+        [near [dict get $fitted pole_zero_match] [dict get $known match] 2e-3]
+} -result {ok ok ok ok ok ok ok ok ok ok ok}
+
+test fit-delays {each stage's further pole comes back within a tenth} -body {
+    set fitted [stages_of model_response.dat]
+    set known [cases::model_stages]
+    lmap name {delay_shaper delay1 delay2} {
+        relative [dict get $fitted $name] [dict get $known $name] 0.1
+    }
+} -result {ok ok ok}
+
+test fit-cut-row {a response cut inside a row fails} -body {
+    list [catch {stages_of model_response_cut.dat} message] [string match {*ends inside a row} $message]
+} -result {1 1}
+
+test fit-short {a response that stops before 10 MHz fails} -body {
+    list [catch {stages_of model_response_short.dat} message] [string match {*before its planned stop at 1e7 Hz} $message]
+} -result {1 1}
+
+test fit-feedback {the diode law of the feedback transistor comes back at 27 C} -body {
+    set law [fit::feedback [case model_feedback.dat] 27]
+    list [relative [dict get $law isat] 150e-12 1e-3] \
+        [relative [dict get $law slope_voltage] [expr {1.3 * 0.025865}] 1e-3] \
+        [relative [dict get $law offset_current] 3e-12 1e-2]
+} -result {ok ok ok}
+
+test fit-limit {a unit of 2 uS stopping at 0.9 uA limits at 0.45 V} -body {
+    relative [fit::limit [case model_unit.dat]] 0.45 0.02
+} -result ok
+
+test fit-no-limit {a sweep that never compresses fails} -body {
+    list [catch {fit::limit [case pulse_no_column.dat]} message] [string match {*has no column v-sweep} $message]
+} -result {1 1}
+
+# agreement
+
+test error-model-high {a model 3 % above the transistors} -body {
+    near [fit::error_pct 309 300] 3 1e-9
+} -result ok
+
+test error-model-low {a model 3 % below the transistors} -body {
+    near [fit::error_pct 291 300] 3 1e-9
+} -result ok
+
+test error-orders {the error is judged against the transistors, whichever is higher} -body {
+    list [near [fit::error_pct 300 250] 20 1e-9] [near [fit::error_pct 250 300] [expr {50.0 / 3}] 1e-9]
+} -result {ok ok}
+
+# pulse records
+
+test peak-rising {one analytic pulse of 300 mV peaking 500 ns after its edge} -body {
+    folder {model_pulse.dat pulse.dat model_pulse_stop.txt pulse_stop.txt}
+    set pulse [model::peak pulse]
+    list [relative [dict get $pulse amplitude] 0.3 1e-4] [near [dict get $pulse peaking_time] 500e-9 0.5e-9]
+} -result {ok ok}
+
+test peak-falling {the same pulse behind a falling injection step} -body {
+    folder {model_pulse_falling.dat pulse.dat model_pulse_stop.txt pulse_stop.txt}
+    set pulse [model::peak pulse]
+    list [relative [dict get $pulse amplitude] 0.3 1e-4] [near [dict get $pulse peaking_time] 500e-9 0.5e-9]
+} -result {ok ok}
+
+test peak-cut {a pulse record cut inside a row fails} -body {
+    folder {model_pulse_cut.dat pulse.dat model_pulse_stop.txt pulse_stop.txt}
+    list [catch {model::peak pulse} message] [string match {*ends inside a row} $message]
+} -result {1 1}
+
+test peak-two-edges {a record with two charges fails} -body {
+    folder {pulse_crrc2.dat pulse.dat pulse_stop_25us.txt pulse_stop.txt}
+    list [catch {model::peak pulse} message] [string match {*holds 2 charge edges where one was injected} $message]
+} -result {1 1}
+
+# command
+
+test model-no-corner {the bench fails when signoff gives it no corner} -body {
+    set saved [array get env SIGNOFF_*]
+    foreach name [array names env SIGNOFF_*] {
+        unset env($name)
+    }
+    set ::env(SIGNOFF_DIR) [file join $root build tests run]
+    set failed [catch {exec [info nameofexecutable] [file join $root measure model.tcl]} message]
+    foreach name [array names env SIGNOFF_*] {
+        unset env($name)
+    }
+    array set env $saved
+    list $failed $message
+} -result {1 {model: SIGNOFF_TEMP is not set}}
