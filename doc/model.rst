@@ -115,6 +115,11 @@ percent of the latter, the model's peaks and peaking times, and the chain's (``c
 Agreement
 ---------
 
+The figures come from one ``signoff run signoff/hunshape.toml --only spec -j 2``, with the extracted core in
+the chain and every other cell from its schematic. The error is the model's peak against the transistors' for
+40,000 electrons, and the specification's limit is 5 %. The model's own peaks hold the project rows
+``model_peak_2us`` and ``model_peak_0p5us`` (240 to 360 mV) at every corner.
+
 .. list-table::
    :header-rows: 1
    :widths: 16 21 21 21 21
@@ -129,18 +134,32 @@ Agreement
      - 3.28 %
      - 291.8 mV
      - 296.0 mV
+   * - ss_hot
+     - 2.09 %
+     - 4.88 %
+     - 280.9 mV
+     - 285.2 mV
+   * - ss_cold
+     - 0.84 %
+     - 3.55 %
+     - 269.9 mV
+     - 272.1 mV
+   * - ff_cold
+     - 0.60 %
+     - 3.89 %
+     - 293.1 mV
+     - 298.9 mV
    * - ff_hot
      - 1.89 %
      - 5.72 %
      - 308.4 mV
-     - 314.6 mV
+     - 314.5 mV
 
-The figures come from ``signoff sim signoff/hunshape.toml model --corner tt`` and ``--corner ff_hot``, with
-the extracted core in the chain and every other cell from its schematic. The model is high on the 0.5 us
-range. Its small-signal response from ``in`` to ``out`` stays within 1 % of the chain's from 10 kHz to
-630 kHz at tt, and it is as linear as the chain (4,000 electrons give a tenth of the 40,000 electron peak within
-0.5 % in both), but above 1 MHz the chain keeps up to 1.9 times the model's response, from the attenuators'
-lead capacitors, and the pulse's shape differs. The model's peaking time is 2 to 4 % short of the chain's.
+The model is high at every corner of the 0.5 us range and misses the limit at ff_hot, and its peaking time is
+3 to 4 % short there. The design failures give what was tried. In a separate run of the model's own AC on
+the fitted values of tt, its response from ``in`` to ``out`` stayed within 1 % of the chain's from 10 kHz to
+630 kHz, and above 1 MHz the chain kept up to 1.9 times the model's, from the attenuators' lead capacitors,
+which a further pole per stage does not describe.
 
 Not modelled: the outputs' voltage swings, the range switches' charge injection, noise, and the seeded pulse
 train for pile-up records.
