@@ -5,7 +5,7 @@ SPECTRUM_DIR := build/signoff/noise_record/spec/spectrum
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all plotter pulse layout picture corners area test unit signoff crossings sink_current range_change linearity_record noise_record runs clean
+.PHONY: all plotter pulse layout model picture corners area test unit signoff crossings sink_current range_change linearity_record noise_record runs clean
 
 all: pulse
 
@@ -14,7 +14,7 @@ plotter:
 	command -v gnuplot >/dev/null || { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends gnuplot-nox >/dev/null; }
 
 # the chain's pulse at typical on both ranges, with the extracted core
-pulse: plotter layout
+pulse: plotter layout model
 	$(SIGNOFF) sim signoff/hunshape.toml pulse --corner tt --samples 0
 	mkdir -p build/pulse
 	cp $(PULSE_DIR)/tt_rng_0/pulse.dat build/pulse/rng0.dat
@@ -26,6 +26,11 @@ layout:
 	rm -f build/layout/csa.gds
 	$(MAGIC) layout/csa.tcl </dev/null
 	test -s build/layout/csa.gds
+
+# the Verilog-A model, which signoff loads into every simulation
+model:
+	mkdir -p build/model
+	openvaf model/hunshape.va -o build/model/hunshape.osdi
 
 picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/csa.gds doc/csa_layout.png
@@ -43,7 +48,7 @@ test: unit signoff
 unit:
 	tclsh tests/all.tcl
 
-signoff: layout
+signoff: layout model
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # runs too long for CI, each with its own configuration under runs/
