@@ -125,10 +125,35 @@ from ``make range_change`` at tt and ss_hot on the schematic; the records of the
 Count rate
 ----------
 
-Mf discharges Cf with a current that saturates at Isat, which the bias sets to ``iref`` / 2912, about 343 pA
-at 27 C by design. The sensor's leakage takes its share of Isat, so the mean charge rate that the chain can
-clear is Isat less the leakage. With 100 pA of leakage that is about 243 pA, or some 38,000 hits of 40,000
-electrons each second, by this analysis.
+Mf discharges Cf. Its gate and drain stay put while its source follows ``amp``, so it conducts as a diode
+whose current rises exponentially as ``amp`` falls, and the mean charge rate raises its current by moving
+``amp`` a little. A leakage sweep of the ``model`` bench at tt moved ``amp`` by 4.3 mV at 40 pA and by 20.2 mV
+at 280 pA. The count rate is therefore not limited at Isat less the leakage, as the plan assumed, but where
+``amp`` reaches its output floor. That rate, the baseline's movement with the hit rate and the pile-up
+figures belong to the pulse-train record on the model, which is not made yet.
+
+Model
+-----
+
+``model/hunshape.va`` is the Verilog-A view for system simulations, compiled by OpenVAF (``make model``). It
+has the IP's pins and its parameters are fitted at each corner from block runs on the transistors; the model
+page gives its equations. The ``model`` bench compares its peak with the transistor chain's at the same
+corner. The figures below come from the same ``make test`` run as the electrical characteristics, the model
+against the chain with the extracted core.
+
+========= =============== ================= ================ ==================
+corner    error, 2 us (%) error, 0.5 us (%) model peak, 2 us model peak, 0.5 us
+========= =============== ================= ================ ==================
+tt        0.55            3.28              291.8 mV         296.0 mV
+ss_hot    2.09            4.88              280.9 mV         285.2 mV
+ss_cold   0.84            3.55              269.9 mV         272.1 mV
+ff_cold   0.60            3.89              293.1 mV         298.9 mV
+ff_hot    1.89            5.72              308.4 mV         314.5 mV
+========= =============== ================= ================ ==================
+
+The limit is 5 %, so the 0.5 us range misses it at ff_hot. The model's peak is high on that range at every
+corner, because above 1 MHz the chain keeps more response than the model's stages carry. The model leaves out
+the output's voltage limits, the range switch's charge injection and noise.
 
 Linearity and overload
 ----------------------

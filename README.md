@@ -73,12 +73,14 @@ rows that are not met are listed with their reasons in `signoff/pending`.
 | INL, 4,000 to 40,000 e, stretch | at most 1 % | both | 0.10 % | | yes |
 | transconductor unit error at 135 mV (project row) | at most 2 % | | 1.33 % | 2.67 % (ss_hot) | no |
 | transconductor unit error at 353 mV (project row) | at most 2 % | | 0.72 % | 1.47 % (ss_cold) | yes |
-| model agreement | at most 5 % | both | | | no model yet |
+| model agreement | at most 5 % | 2 us | 0.55 % | 2.09 % (ss_hot) | yes |
+| model agreement | at most 5 % | 0.5 us | 3.28 % | 5.72 % (ff_hot) | no |
+| model's own peak (project rows) | 240 to 360 mV | both | 291.8 mV, 296.0 mV | 269.9 mV (ss_cold), 314.5 mV (ff_hot) | yes |
 
 The same run's `signoff run signoff/csa.toml` ends SIGNOFF PASS: DRC and LVS of the drawn core are clean, its
 extracted loop keeps at least 81.4 degrees of phase margin with a 1 pF sensor, and the planted layout fault is
-caught by LVS. `signoff run signoff/hunshape.toml` ends SIGNOFF OPEN, and the planted range-switch fault is
-caught by the 0.5 us peaking-time row.
+caught by LVS. `signoff run signoff/hunshape.toml` ends SIGNOFF OPEN, the planted range-switch fault is caught
+by the 0.5 us peaking-time row, and the planted stage-2 load-unit fault by the model's 2 us peak row.
 
 ![output pulse at tt on both ranges](doc/pulse.png)
 
@@ -143,6 +145,7 @@ Runs too long for CI have their own configurations under `runs/` and are recorde
 | `spice/` | one subcircuit a block: `bias`, `csa`, `shaper`, `ota`, `attenuator`, `integrator`, `buffer`, and the top cell `hunshape` |
 | `bench/` | ngspice testbenches: `pulse`, `enc`, `power`, `startup`, `linearity`, the loop benches `csa_loop`, `shaper_loop`, `integrator_loop`, `bias_loop`, `restorer_loop`, the block benches `ota_dc`, `gmc_ac`, `shaper_ac`, and `sink_current`, `range_change` and `linearity_record` for the long runs |
 | `measure/` | Tcl measurement of peak, baseline, peaking time, undershoot, gain ratio, ENC, linearity, recovery, noise spectra and the poly resistors' noise shares from the files the benches write |
+| `model/` | the Verilog-A model, compiled by `make model`, described in `doc/model.rst` |
 | `layout/` | the Magic script of the core, the script of its picture and the device-area sum (`make area`) |
 | `signoff/` | the configurations of the chain and of the drawn core, the locked limits and the pending list |
 | `runs/` | the configurations of the long runs outside CI |
