@@ -268,11 +268,7 @@ proc fit::limit {path} {
 }
 
 proc fit::levels {path} {
-    if {[catch {open $path} channel]} {
-        error "cannot read $path"
-    }
-    set text [read $channel]
-    close $channel
+    set text [waveform::text $path]
     set levels [dict create]
     foreach line [split [string trim $text] \n] {
         if {![regexp {^(\w+) = (\S+)$} $line - name value]} {

@@ -19,9 +19,7 @@ proc model::setting {name} {
 # after its title line.
 proc model::deck {template run range {cells 1} {replacements {}}} {
     variable root
-    set channel [open [file join $root bench model $template.spice]]
-    set text [read $channel]
-    close $channel
+    set text [waveform::text [file join $root bench model $template.spice]]
     set lines [split $text \n]
     set body [join [lrange $lines 1 end] \n]
     if {![regsub -line {^\.param rng=0$} $body ".param rng=$range" body]} {
@@ -48,9 +46,7 @@ proc model::simulate {path} {
     cd [setting SIGNOFF_DIR]
     set failed [catch {exec ngspice -b [file tail $path] > $log 2>@1}]
     cd $here
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
+    set text [waveform::text $log]
     if {$failed} {
         error "ngspice failed on [file tail $path], see [file tail $log]"
     }
