@@ -149,6 +149,13 @@ Stage-2 load pair near triode at the fast hot corners
    the crossings is met, the 353 mV error is at most 1.5 %, the 135 mV error fell from 8.3 % to 2.7 % at
    ss_hot, and the ENC at ss_hot on the 2 us range fell from 265 to 252 e.
 
+Low-Vt fold and output devices, and a lower cascode line
+   Two further tries on the 135 mV error of one input unit at ss_hot failed. Low-Vt PMOS devices for the fold
+   diode and the output sources lifted the fold cascode's drain from 20 mV to 0.4 V above its source and gave
+   2.31 %, but the lower output resistance of the units cut the chain's peak by about 7 % at every corner and
+   let one mismatch sample's baseline fall to 297 mV. A low-Vt diode for ``vcn_back`` lowered the cascode line
+   by 0.1 V and gave 2.84 %. Both were taken back, and the row stays on the pending list at 2.67 %.
+
 Model
 -----
 
@@ -224,3 +231,8 @@ CI over its time budget
    kit's mismatch term. The rows at tt and the ENC at tt agree with the separate units to within a few parts in
    100,000, and one ``make test`` takes about 40 core-minutes. The mismatch samples draw new values, so their figures
    moved within their spread.
+
+Range-change record too short to settle
+   With 2 ms between a toggle of ``rng`` and the next charge, ``out`` was still 4.3 mV from its baseline at tt,
+   outside the 1 % band of 2.9 mV, because the baseline restorer takes back the offset step of the toggle at a
+   time constant near 1 to 2 ms. The record now leaves 8 ms, and the settling reads 1.5 to 2.6 ms.
