@@ -2,10 +2,11 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PULSE_DIR := build/signoff/hunshape.sim.pulse/spec/pulse
 SPECTRUM_DIR := build/signoff/noise_record/spec/spectrum
+COUNT_RATE_DIR := build/signoff/count_rate/spec/count_rate/tt
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all plotter pulse layout model picture corners area test unit signoff crossings sink_current range_change linearity_record noise_record runs clean
+.PHONY: all plotter pulse layout model picture corners area test unit signoff crossings sink_current range_change linearity_record noise_record count_rate runs clean
 
 all: pulse
 
@@ -52,7 +53,7 @@ signoff: layout model
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # runs too long for CI, each with its own configuration under runs/
-runs: crossings sink_current range_change linearity_record noise_record
+runs: crossings sink_current range_change linearity_record noise_record count_rate
 
 crossings:
 	$(SIGNOFF) run runs/crossings.toml -j 2 -v
@@ -73,6 +74,15 @@ noise_record: plotter
 	cp $(SPECTRUM_DIR)/tt_rng_0/enc_noise.dat build/noise/rng0.dat && \
 	cp $(SPECTRUM_DIR)/tt_rng_1/enc_noise.dat build/noise/rng1.dat && \
 	gnuplot doc/noise.gp && exit $${status:-0}
+
+# the pile-up record on the model; the plot is drawn from a run that ended with a verdict, failed or not
+count_rate: plotter model
+	$(SIGNOFF) run runs/count_rate.toml -j 2 -v || status=$$?; \
+	mkdir -p build/pileup && \
+	cp $(COUNT_RATE_DIR)/count_rate.txt build/pileup/count_rate.txt && \
+	cp $(COUNT_RATE_DIR)/train_2us_31khz.excerpt build/pileup/train_2us.excerpt && \
+	cp $(COUNT_RATE_DIR)/train_0p5us_100khz.excerpt build/pileup/train_0p5us.excerpt && \
+	gnuplot doc/pileup.gp && exit $${status:-0}
 
 clean:
 	rm -rf build

@@ -15,7 +15,7 @@ the charge amplifier's input current. The node ``feedback`` holds the voltage ac
 Cf integrates the input current and Mf discharges it. Mf's gate and drain stay put while its source follows
 ``amp``, so it conducts as a diode, ``isat (exp(V / slope_voltage) - 1)``. Its current rises exponentially
 as ``amp`` falls and stops at ``isat`` as ``amp`` rises. Beyond ``feedback_limit`` the amplifier's output
-floor is reached and further charge is lost, which sets the model's count-rate limit.
+floor is reached and further charge is lost.
 
 The pole-zero network puts ``pole_zero_ratio`` times (Cf dV/dt + ``pole_zero_match`` times Mf's current) into the
 shaper's virtual ground. With a match of one this is the input current times N exactly, whatever Mf does, and
@@ -25,7 +25,8 @@ each set's current stops at its limit as a tanh. The first stage's input is the 
 restorer's reference. Behind the shaper and each stage one further pole (``delay_*``) stands for the stage's
 own amplifier and mirror poles. The restorer integrates the second stage's output into the first stage's
 reference with the loop's time constant ``restore_tau``. The follower gives ``follower_gain`` times the second
-stage's level less ``follower_offset`` through ``output_resistance``. The supply draws ``supply_current`` and
+stage's level less ``follower_offset`` through ``output_resistance``, bent onto its floor at ``vss`` as
+``floor_width`` ln(1 + exp(y / ``floor_width``)) of that line y, because the sink leaves saturation there. The supply draws ``supply_current`` and
 ``iref`` is a resistive load.
 
 The range pin selects every value with a suffix ``_2us`` or ``_0p5us`` through a smooth step at half the
@@ -71,6 +72,9 @@ fitted by the ``model`` bench at the corner it runs, from the runs in the next s
    * - ``restore_tau``
      - restorer loop time constant
      - ``s2`` / ``sh`` at 50 Hz against the stages' gain
+   * - ``floor_width``
+     - the follower's bend onto its floor
+     - ``buffer`` on ``bias``, its input swept in DC, at the foot of its tangent at the rest level of ``s2``
 
 ``feedback_limit``, ``input_conductance``, ``output_resistance`` and ``reference_resistance`` keep their
 defaults (0.3 V, 1 mS, 2 kohm, 500 kohm).
@@ -93,6 +97,9 @@ record. The fits are ``measure/fit.tcl``.
    * - ``feedback_dc``
      - ``bias``, ``csa``, ``shaper`` and ``integrator``, leakage swept in DC on the 2 us range
      - Mf's law
+   * - ``follower_dc``
+     - ``buffer`` on ``bias``, its input swept from 0 to 1.6 V in DC
+     - the floor
    * - ``unit_dc``
      - one ``attenuator`` and ``ota`` unit on the wide taps and one on the narrow taps, on ``bias``, swept in DC
      - the limits

@@ -267,6 +267,32 @@ proc fit::limit {path} {
     expr {$top / (0.5 * ($low + $high))}
 }
 
+# The follower is taken as out = w ln(1 + exp(y / w)) of its straight line y, the tangent at its input's
+# rest level. At the input where the tangent reaches zero, out is w ln 2.
+proc fit::floor {path level} {
+    lassign [waveform::columns $path {v-sweep output}] inputs outputs
+    set index [lsearch -sorted -real -bisect $inputs $level]
+    if {$index < 1 || $index >= [llength $inputs] - 1} {
+        error "$path does not sweep through the rest level of [format %.4g $level] V"
+    }
+    lassign [lrange $inputs $index-1 $index+1] x0 - x2
+    lassign [lrange $outputs $index-1 $index+1] y0 - y2
+    set gain [expr {($y2 - $y0) / ($x2 - $x0)}]
+    set rest [waveform::at $inputs $outputs $level]
+    if {$gain <= 0 || $rest <= 0} {
+        error "$path shows no follower at its rest level"
+    }
+    set foot [expr {$level - $rest / $gain}]
+    if {$foot <= [lindex $inputs 0]} {
+        error "$path does not reach the foot of the follower's line at [format %.4g $foot] V"
+    }
+    set width [expr {[waveform::at $inputs $outputs $foot] / log(2)}]
+    if {$width <= 0} {
+        error "$path gives no floor width"
+    }
+    return $width
+}
+
 proc fit::levels {path} {
     set text [waveform::text $path]
     set levels [dict create]
@@ -285,7 +311,7 @@ proc fit::levels {path} {
 }
 
 # instance parameters of the model from the fits of both ranges
-proc fit::parameters {feedback limits levels ranges} {
+proc fit::parameters {feedback limits levels ranges floor} {
     lassign $ranges slow fast
     set follower [dict get $slow follower]
     set parameters [dict create \
@@ -308,6 +334,7 @@ proc fit::parameters {feedback limits levels ranges} {
         restore_tau [dict get $slow restore_tau] \
         follower_gain $follower \
         follower_offset [expr {$follower * [dict get $levels vb] - [dict get $levels out]}] \
+        floor_width $floor \
         supply_current [dict get $levels supply]]
     return $parameters
 }

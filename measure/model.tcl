@@ -67,17 +67,12 @@ proc model::peak {run} {
     waveform::pulse $times $output [lindex $times 0] [lindex $edges 0] [lindex $times end]
 }
 
-proc model::run {} {
-    variable osdi
+# Parameters of the model at the corner from block runs on the transistors, also kept in parameters.txt
+proc model::fit {} {
     variable pole_zero_ratio
     variable peaking
-    variable labels
     set celsius [waveform::number [setting SIGNOFF_TEMP]]
-    if {![file exists $osdi]} {
-        error "$osdi is not built"
-    }
 
-    # block runs on the transistors
     simulate [deck feedback_dc feedback 0]
     set feedback [fit::feedback [waveform::run_file feedback.dat] $celsius]
     simulate [deck unit_dc unit 0]
@@ -89,12 +84,24 @@ proc model::run {} {
         lappend ranges [fit::stages [waveform::run_file response_rng$range.dat] [dict get $peaking $range] $pole_zero_ratio]
     }
     set levels [fit::levels [waveform::run_file response_rng0_levels.txt]]
-    set parameters [fit::parameters $feedback $limits $levels $ranges]
+    simulate [deck follower_dc follower 0]
+    set floor [fit::floor [waveform::run_file follower.dat] [dict get $levels s2]]
+    set parameters [fit::parameters $feedback $limits $levels $ranges $floor]
     set channel [open [waveform::run_file parameters.txt] w]
     dict for {name value} $parameters {
         puts $channel "$name = [format %.8g $value]"
     }
     close $channel
+    return $parameters
+}
+
+proc model::run {} {
+    variable osdi
+    variable labels
+    if {![file exists $osdi]} {
+        error "$osdi is not built"
+    }
+    set parameters [fit]
 
     # model and transistor chain on both ranges
     set figures {}

@@ -56,6 +56,7 @@ module hunshape(in, out, rng, iref, vdd, vss);
     `instance parameter real follower_gain = 0.85 from (0:inf);
     `instance parameter real follower_offset = 0.55;
     `instance parameter real output_resistance = 2e3 from (0:inf);
+    `instance parameter real floor_width = 0.06 from (0:inf);
 
     // supply and reference
     `instance parameter real supply_current = 190e-6 from [0:inf);
@@ -67,7 +68,7 @@ module hunshape(in, out, rng, iref, vdd, vss);
 
     real select, cf, rs, cs, gain1, gain2, tau1, tau2, delay_shaper, delay1, delay2;
     real input_current, discharge, overflow, excess, pole_zero_current;
-    real first_drive, first_load, second_drive, second_load;
+    real first_drive, first_load, second_drive, second_load, follower_line;
 
     analog begin
         // range selection, smooth in the range pin
@@ -121,8 +122,9 @@ module hunshape(in, out, rng, iref, vdd, vss);
         // baseline restorer, integrating the second stage's output into the first stage's reference
         I(restore) <+ restore_tau * gain1 * gain2 * ddt(V(restore)) - V(second);
 
-        // follower on the sampling load
-        I(out, vss) <+ (V(out, vss) - (follower_gain * (vb + V(second_late)) - follower_offset)) / output_resistance;
+        // follower on the sampling load, bending onto its floor at vss as the sink leaves saturation
+        follower_line = follower_gain * (vb + V(second_late)) - follower_offset;
+        I(out, vss) <+ (V(out, vss) - floor_width * ln(1 + limexp(follower_line / floor_width))) / output_resistance;
 
         // supply and reference
         I(vdd, vss) <+ supply_current;
