@@ -21,7 +21,8 @@ capacitor. The chain is CR-RC2 and has five blocks.
    iref -> bias: va, vgf, vb, csa lines, back-end lines, rng_b              rng -> every switch
 
 * ``csa``: a folded-cascode charge amplifier with one PMOS input device integrates the charge on Cf, and a
-  weakly inverted transistor Mf discharges it with a current that saturates at Isat. Mpz, eight units of Mf,
+  weakly inverted transistor Mf discharges it. Mf conducts as a diode, so its current rises exponentially as
+  ``amp`` falls and saturates at Isat only as ``amp`` rises. Mpz, eight units of Mf,
   and Cpz, eight units of Cf, cancel the decay's pole at the shaper's virtual ground. This block is drawn.
 * ``shaper``: a single-stage amplifier with Rs || Cs in its feedback forms the CR differentiator. Cs is
   0.33 pF, so 40,000 electrons give about 155 mV ahead of the integrator.
@@ -111,7 +112,9 @@ The output baseline is untrimmed. Over 20 fixed-seed mismatch samples at tt on t
 between 325 and 410 mV with a standard deviation of 22.4 mV, and the 40,000 electron peak between 268.0 and
 308.2 mV, from the same ``make test`` run. The baseline follows the supply through ``vb``, a fixed share of
 ``vdd``. At tt it moved from 324.9 mV at 1.62 V to 391.0 mV at 1.98 V, 0.18 mV for each mV of supply
-(``signoff sim signoff/hunshape.toml pulse --corner tt --at vdd=1.62,1.98``, extracted core).
+(``signoff sim signoff/hunshape.toml pulse --corner tt --at vdd=1.62,1.98``, extracted core). Under a train of
+hits the baseline falls by about 0.92 mV per kHz of hit rate on the 2 us range and 0.20 mV per kHz on the 0.5 us
+range, as the count-rate section gives.
 
 Range change and start-up
 -------------------------
@@ -125,12 +128,39 @@ from ``make range_change`` at tt and ss_hot on the schematic; the records of the
 Count rate
 ----------
 
-Mf discharges Cf. Its gate and drain stay put while its source follows ``amp``, so it conducts as a diode
-whose current rises exponentially as ``amp`` falls, and the mean charge rate raises its current by moving
-``amp`` a little. A leakage sweep of the ``model`` bench at tt moved ``amp`` by 4.3 mV at 40 pA and by 20.2 mV
-at 280 pA. The count rate is therefore not limited at Isat less the leakage, as the plan assumed, but where
-``amp`` reaches its output floor. That rate, the baseline's movement with the hit rate and the pile-up
-figures belong to the pulse-train record on the model, which is not made yet.
+Each hit leaves an area under ``out``, and the baseline restorer holds the mean of ``s2`` at ``vb``, so the
+baseline between hits falls in proportion to the hit rate. The count rate is limited where that baseline meets
+the follower's floor at ``vss``, and not at Isat less the leakage as the plan assumed, because Mf is a diode
+whose current follows the mean charge rate with a small move of ``amp``. ``make count_rate`` drives the model,
+fitted from block runs at tt and ss_hot, with seeded Poisson trains of 40,000 electron hits and 100 pA of
+leakage for 20 ms, and measures after the first 8 ms. Each cell gives tt, then ss_hot.
+
+=================================================== ============== =============== ===============
+figure                                              range          at 31 kHz       at 100 kHz
+=================================================== ============== =============== ===============
+baseline shift (mV)                                 2 us           -30.3, -33.7
+baseline shift (mV)                                 0.5 us         -6.7, -7.5      -20.8, -23.3
+baseline wander (mV rms)                            2 us           2.66, 2.54
+baseline wander (mV rms)                            0.5 us         0.57, 0.53      1.12, 1.06
+hits piled up by more than 5 % (%)                  2 us           20.3, 22.9
+hits piled up by more than 5 % (%)                  0.5 us         6.6, 7.1        17.2, 18.8
+peak spread over every hit (% rms)                  2 us           31.2, 32.9
+peak spread over every hit (% rms)                  0.5 us         19.4, 19.8      26.4, 28.1
+isolated peak (mV)                                  2 us           295.7, 283.9
+isolated peak (mV)                                  0.5 us         300.1, 287.6    300.1, 287.5
+=================================================== ============== =============== ===============
+
+The baseline falls by 0.92 mV per kHz of hit rate on the 2 us range and by 0.20 mV per kHz on the 0.5 us range
+at tt, as the transistor chain's pulse area predicts. The chain recovers, with isolated peaks within 5 % of a
+single pulse, up to 250 kHz on the 2 us range at tt (125 kHz at ss_hot) and up to 800 kHz on the 0.5 us range
+at both corners, and not at the next rate of the ladder (500 and 250 kHz, and 1,600 kHz). These limits are
+upper bounds, because the model leaves out the swings of the integrator's stages, which were not checked on
+the transistors at such baselines. The records of the long runs give every rate of the ladder.
+
+.. image:: pileup.png
+
+``out`` under the trains at 31 kHz (2 us range) and 100 kHz (0.5 us range, raised by 400 mV), and the baseline
+shift against the hit rate (``make count_rate``, model at tt).
 
 Model
 -----
@@ -152,8 +182,9 @@ ff_hot    1.89            5.72              308.4 mV         314.5 mV
 ========= =============== ================= ================ ==================
 
 The limit is 5 %, so the 0.5 us range misses it at ff_hot. The model's peak is high on that range at every
-corner, because above 1 MHz the chain keeps more response than the model's stages carry. The model leaves out
-the output's voltage limits, the range switch's charge injection and noise.
+corner, because above 1 MHz the chain keeps more response than the model's stages carry. The model holds the
+follower's floor at ``vss`` and the transconductors' current limits, and leaves out the stages' voltage swings,
+the range switch's charge injection and noise.
 
 Linearity and overload
 ----------------------

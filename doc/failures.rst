@@ -236,3 +236,9 @@ Range-change record too short to settle
    With 2 ms between a toggle of ``rng`` and the next charge, ``out`` was still 4.3 mV from its baseline at tt,
    outside the 1 % band of 2.9 mV, because the baseline restorer takes back the offset step of the toggle at a
    time constant near 1 to 2 ms. The record now leaves 8 ms, and the settling reads 1.5 to 2.6 ms.
+
+Pulse train stalled under trapezoidal integration
+   The first trains on the model ran with ngspice's default trapezoidal method. At each 20 ns edge of the
+   injected triangles the model's nanosecond input pole rang from step to step, and the time step fell to
+   0.18 ns, so a 20 ms train would have needed some hundred million steps. ``bench/model/pileup.spice`` integrates with Gear,
+   which damps that ringing, and the steps stay near their limit of a 25th of the peaking time between hits.

@@ -168,5 +168,16 @@ the fitted values of tt, its response from ``in`` to ``out`` stayed within 1 % o
 630 kHz, and above 1 MHz the chain kept up to 1.9 times the model's, from the attenuators' lead capacitors,
 which a further pole per stage does not describe.
 
-Not modelled: the outputs' voltage swings, the range switches' charge injection, noise, and the seeded pulse
-train for pile-up records.
+Pulse trains
+------------
+
+``bench/model/pileup.spice`` runs the model under a train of hits given as one PWL current, with the pulse
+bench's sensor, 100 pA of leakage and the 2 pF load. ``measure/pileup.tcl`` draws the hit times from a seeded
+generator and measures the baseline, the piled-up hits and the peaks, and ``measure/count_rate.tcl`` fits the
+model, climbs a ladder of rates on each range and compares the baseline shift with the transistor chain's
+pulse area. The bench integrates with Gear, because trapezoidal steps ring on the model's input pole at each
+20 ns edge. ``make count_rate`` makes the record, which the records of the long runs give.
+
+Not modelled: the voltage swings of the stages ahead of the follower, the range switches' charge injection
+and noise. ``feedback_limit`` is not fitted. In the count-rate record V(in) less V(amp) stayed below 0.2 V at
+every rate, so the limit was never reached there.

@@ -7,9 +7,11 @@ set xlabel "time (us)"
 set ylabel "out (mV)"
 set grid
 set key top right
+set xrange [0:200]
 plot "build/pileup/train_2us.excerpt" using ($1 * 1e6):($2 * 1e3) with lines lw 1 title "2 us range, 31 kHz", \
      "build/pileup/train_0p5us.excerpt" using ($1 * 1e6):($2 * 1e3 + 400) with lines lw 1 title "0.5 us range, 100 kHz, +400 mV"
 
+set autoscale x
 set title "baseline shift against hit rate"
 set xlabel "hit rate (kHz)"
 set ylabel "baseline shift (mV)"

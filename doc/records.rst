@@ -1,11 +1,13 @@
 Records of the long runs
 ========================
 
-Five runs are too long for CI and are made by hand with make targets. Each has its own configuration under
+Six runs are too long for CI and are made by hand with make targets. Each has its own configuration under
 ``runs/``, which ``make test`` does not read, because its list of configurations takes ``signoff/*.toml`` alone.
 Every figure below comes from the schematic, printed by ``signoff`` on the netlists in ``spice/`` of the
 present design, with low-Vt mirrors in the transconductors. The core ``csa`` is its schematic too, because no
-configuration under ``runs/`` gives it a ``[[cell]]`` with a ``layout`` key. Each run used two cores at most.
+configuration under ``runs/`` gives it a ``[[cell]]`` with a ``layout`` key. The count-rate record is the
+exception: its trains drive the Verilog-A model, fitted at each corner from block runs on the same schematics.
+Each run used two cores at most.
 
 ========================== ============================== =========================================
 target                     configuration                  what it shows
@@ -15,6 +17,7 @@ target                     configuration                  what it shows
 ``make range_change``      ``runs/range_change.toml``     recovery of ``out`` after ``rng`` toggles while the chain works
 ``make linearity_record``  ``runs/linearity_record.toml`` peak against charge from 1,000 to 80,000 e, and recovery from 400,000 e
 ``make noise_record``      ``runs/noise_record.toml``     output noise spectrum, and ENC against the sensor capacitance
+``make count_rate``        ``runs/count_rate.toml``       baseline, pile-up and recovery of the model under Poisson trains of hits
 ========================== ============================== =========================================
 
 Crossings
@@ -241,3 +244,93 @@ CR differentiator alone. Its source has not been traced in this run.
 .. image:: noise.png
 
 The plot is drawn by ``make noise_record`` from the two spectra of the same run, on the schematic.
+
+Count rate
+----------
+
+``bench/model/pileup.spice`` drives the compiled model with the pulse bench's 3 pF sensor, 100 pA of leakage
+into ``in`` and the 2 pF sampling load. Each hit is a 20 ns triangle of 40,000 electrons, and all hits of a
+train enter as one PWL current. ``measure/count_rate.tcl`` fits the model at the corner from the block runs of
+the ``model`` bench, draws the hit times as exponential gaps from Tcl's generator seeded from 1 (each range and
+rate has its own seed), and runs 20 ms of train with the step held to a 25th of the peaking time. The first
+8 ms let the baseline restorer settle, and only hits after them are measured. A baseline sample is taken at
+every hit that follows six peaking times without one, and a hit's peak is the largest ``out`` within two
+peaking times after it, above the mean baseline. A hit is piled up when its peak lies more than 5 % of the
+single pulse's from it, and isolated when no other hit lies within six peaking times before it or two after.
+The chain recovers at a rate when at least five baseline samples and five isolated hits are found and the
+isolated hits' mean peak stays within 5 % of the single pulse. The ladder of rates goes on past the
+specification's rates until the first at which the chain does not recover.
+
+The same command runs one pulse of the transistor chain and takes its area above the baseline over 4.5
+peaking times. Because the restorer holds the mean of ``s2`` at ``vb``, the baseline between hits must fall by
+the hit rate times that area, which the table gives as the prediction from the chain. The model's own pulse
+area lies within 1.3 % (2 us) and 2.0 % (0.5 us) of the chain's at both corners.
+
+The run was ``make count_rate`` (``signoff run runs/count_rate.toml -j 2 -v``) at tt and ss_hot, and took
+1,524 s of wall time. It ended SIGNOFF PASS. signoff labels the figures of this command bench as measured on
+the schematic, but every figure of the trains comes from the model. Each cell gives tt, then ss_hot.
+
+========== =============== =============== ============== ============= ============= ================
+rate (kHz) hits            baseline shift  prediction     baseline      piled-up      peak spread
+                                 (mV)      from the chain wander (mV)   hits (%)      (% rms)
+                                           (mV)
+========== =============== =============== ============== ============= ============= ================
+**2 us**
+1          18              -1.4, -1.5      -0.9, -1.0     0.77, 0.69    0, 0          0.4, 0.3
+10         119             -9.2, -10.3     -9.2, -10.2    1.39, 1.26    3.4, 5.0      11.3, 11.8
+20         231             -17.5, -19.5    -18.5, -20.4   1.86, 1.79    18.2, 20.8    31.2, 32.3
+31         389             -30.3, -33.7    -28.7, -31.6   2.66, 2.54    20.3, 22.9    31.2, 32.9
+62         739             -57.5, -64.0    -57.3, -63.2   2.97, 2.65    39.9, 44.9    43.4, 46.0
+125        1,453           -114.4, -126.7  -115.6, -127.5 5.80, 5.14    61.7, 65.3    56.1, 60.1
+250        2,961           -226.9, -241.6  -231.2, -255.0 10.3, 8.1     88.8, 92.1    81.1, 86.5
+500        5,868           -349.6, not run -462.3         1.09          98.5          107.2
+**0.5 us**
+1          13              -0.19, -0.21    -0.20, -0.22   0.12, 0.11    0, 0          0.1, 0.1
+10         112             -1.95, -2.20    -2.03, -2.25   0.39, 0.37    1.8, 1.8      12.8, 12.9
+20         212             -3.66, -4.10    -4.07, -4.49   0.49, 0.47    2.8, 3.3      5.1, 6.7
+31         393             -6.70, -7.48    -6.30, -6.96   0.57, 0.53    6.6, 7.1      19.4, 19.8
+62         763             -13.0, -14.5    -12.6, -13.9   1.13, 1.08    11.5, 12.3    20.8, 22.6
+100        1,225           -20.8, -23.3    -20.3, -22.5   1.12, 1.06    17.2, 18.8    26.4, 28.1
+200        2,428           -41.6, -46.4    -40.7, -44.9   1.66, 1.51    29.9, 32.8    37.8, 40.4
+400        4,870           -82.9, -92.0    -81.3, -89.8   2.40, 2.26    50.2, 54.4    48.9, 52.3
+800        9,604           -163.2, -178.6  -162.6, -179.6 2.89, 2.53    75.3, 78.1    73.2, 77.6
+1600       19,293          -305.7, -301.7  -325.2, -359.2 1.78, 0.94    96.6, 98.0    96.9, 102.0
+========== =============== =============== ============== ============= ============= ================
+
+======================================================= ============== ============== ==============
+figure                                                  limit          tt             ss_hot
+======================================================= ============== ============== ==============
+single pulse in the train bench, 2 us, 0.5 us (mV)      printed        294.7, 300.2   281.8, 287.5
+isolated peak, 2 us at 31 kHz (mV)                      240 to 360     295.7          283.9
+isolated peak, 0.5 us at 20 and 100 kHz (mV)            240 to 360     300.0, 300.1   287.5, 287.5
+recovers, 2 us at 31 kHz, 0.5 us at 20 and 100 kHz      1              1, 1, 1        1, 1, 1
+highest rate that recovers, 2 us (kHz)                  printed        250            125
+first rate that does not, 2 us (kHz)                    printed        500            250
+highest rate that recovers, 0.5 us (kHz)                printed        800            800
+first rate that does not, 0.5 us (kHz)                  printed        1,600          1,600
+Isat less the leakage over one hit's charge (kHz)       printed        13.2           19.8
+======================================================= ============== ============== ==============
+
+The baseline falls with the hit rate as the pulse area predicts, by 0.92 mV per kHz on the 2 us range and 0.20
+mV per kHz on the 0.5 us range at tt. The isolated peaks stay within 0.4 % of the single pulse at tt and 0.9 % at
+ss_hot up to 125 kHz on the 2 us range and 400 kHz on the 0.5 us range. The chain stops recovering where the fallen baseline meets
+the follower's floor at ``vss``. At tt on the 2 us range the baseline stood at 131 mV under 250 kHz and
+isolated peaks were 0.8 % low, and at 500 kHz it stood at 8 mV and they were 34 % low. At ss_hot the 250 kHz
+rung lost 5.3 %, so that corner stops one rung earlier. The plan's limit of Isat less the leakage over one
+hit's charge does not apply, because Mf's current is not held at Isat: the model carries its diode law, and
+V(in) less V(amp) peaked at 81 mV at tt under 31 kHz and 109 mV under 250 kHz on the 2 us range.
+
+The model holds the follower's floor but not the swing of ``s1`` and ``s2``. At 250 kHz on the 2 us range at
+tt, the follower's fitted gain puts ``s2`` about 0.35 V below its rest level of 0.98 V. Whether the second
+stage keeps its gain there was not run on the transistors, so the highest rates above are upper bounds.
+
+The piled-up share and the peak spread count every hit after the settling. At the lower rates a few hits that
+fall on another's pulse carry most of the spread, so the spread does not rise evenly with the rate (12.8 % at
+10 kHz and 5.1 % at 20 kHz on the 0.5 us range at tt). The baseline wander is the rms spread of the baseline
+samples. At tt it grows to 10.3 mV at 250 kHz on the 2 us range and to 2.9 mV at 800 kHz on the 0.5 us range.
+
+.. image:: pileup.png
+
+The plot is drawn by ``make count_rate`` from the run at tt. It shows ``out`` 200 us into the measured part of
+the trains at 31 kHz (2 us range) and 100 kHz (0.5 us range, raised by 400 mV), and the baseline shift against
+the rate with the prediction from the chain's pulse area.

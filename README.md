@@ -82,6 +82,9 @@ extracted loop keeps at least 81.4 degrees of phase margin with a 1 pF sensor, a
 caught by LVS. `signoff run signoff/hunshape.toml` ends SIGNOFF OPEN, the planted range-switch fault is caught
 by the 0.5 us peaking-time row, and the planted stage-2 load-unit fault by the model's 2 us peak row.
 
+On the model, `make count_rate` finds the chain recovering from Poisson trains of hits up to 250 kHz on the
+2 us range and 800 kHz on the 0.5 us range at tt. The datasheet gives the baseline shift and pile-up figures.
+
 ![output pulse at tt on both ranges](doc/pulse.png)
 
 The plot is made by `make pulse` at tt, with the extracted core.
@@ -137,17 +140,18 @@ Runs too long for CI have their own configurations under `runs/` and are recorde
     make range_change
     make linearity_record
     make noise_record
+    make count_rate
 
 ## Files
 
 | folder | contents |
 |---|---|
 | `spice/` | one subcircuit a block: `bias`, `csa`, `shaper`, `ota`, `attenuator`, `integrator`, `buffer`, and the top cell `hunshape` |
-| `bench/` | ngspice testbenches: `pulse`, `enc`, `power`, `startup`, `linearity`, the loop benches `csa_loop`, `shaper_loop`, `integrator_loop`, `bias_loop`, `restorer_loop`, the block benches `ota_dc`, `gmc_ac`, `shaper_ac`, and `sink_current`, `range_change` and `linearity_record` for the long runs |
-| `measure/` | Tcl measurement of peak, baseline, peaking time, undershoot, gain ratio, ENC, linearity, recovery, noise spectra and the poly resistors' noise shares from the files the benches write |
+| `bench/` | ngspice testbenches: `pulse`, `enc`, `power`, `startup`, `linearity`, the loop benches `csa_loop`, `shaper_loop`, `integrator_loop`, `bias_loop`, `restorer_loop`, the block benches `ota_dc`, `gmc_ac`, `shaper_ac`, and `sink_current`, `range_change` and `linearity_record` for the long runs, and under `bench/model/` the block runs that fit the model, its pulse bench and its pulse-train bench |
+| `measure/` | Tcl measurement of peak, baseline, peaking time, undershoot, gain ratio, ENC, linearity, recovery, noise spectra and the poly resistors' noise shares from the files the benches write, the model's fit and the pulse-train figures |
 | `model/` | the Verilog-A model, compiled by `make model`, described in `doc/model.rst` |
 | `layout/` | the Magic script of the core, the script of its picture and the device-area sum (`make area`) |
 | `signoff/` | the configurations of the chain and of the drawn core, the locked limits and the pending list |
 | `runs/` | the configurations of the long runs outside CI |
 | `tests/` | tcltest suite of the measurement code, its inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | the design review table, the design failures met, the records of the long runs, the datasheet, the pulse, corner and noise plots with their gnuplot scripts, and the layout picture |
+| `doc/` | the design review table, the design failures met, the records of the long runs, the datasheet, the model's page, the pulse, corner, noise and pile-up plots with their gnuplot scripts, and the layout picture |
