@@ -99,11 +99,16 @@ idle power (mW)                              0.5 us                 0.617       
 output baseline (mV)                         both   325.6 (ss_cold) 357.9   392.6 (ff_cold)               extracted
 integral nonlinearity, 4,000 to 40,000 e (%) 2 us                   0.03                    1 at tt       extracted
 integral nonlinearity, 4,000 to 40,000 e (%) 0.5 us                 0.10                    1 at tt       extracted
+undershoot, 20 mismatch samples (% of peak)  0.5 us                         0.76 (tt)       at most 3     extracted
+model peak against the chain (%)             2 us   0.51 (tt)       0.51    1.94 (ss_hot)   at most 5     model
+model peak against the chain (%)             0.5 us 3.24 (tt)       3.24    5.66 (ff_hot)   at most 5     model
 ============================================ ====== =============== ======= =============== ============= =========
 
 The typical ENC on the 2 us range misses the specification's stretch goal of 200 electrons. The csa, shaper
 and integrator margins are the least over both ranges, and the csa's over 1, 3 and 5 pF sensors. The 4,000 to
-40,000 electron gain ratio stays within 1.5 % of one at every corner.
+40,000 electron gain ratio stays within 1.5 % of one at every corner. The model rows compare the Verilog-A
+model's peak, fitted at each corner from block runs, with the chain's, and the 0.5 us row misses its limit at
+ff_hot (model section).
 
 Baseline
 --------
@@ -174,11 +179,11 @@ against the chain with the extracted core.
 ========= =============== ================= ================ ==================
 corner    error, 2 us (%) error, 0.5 us (%) model peak, 2 us model peak, 0.5 us
 ========= =============== ================= ================ ==================
-tt        0.55            3.28              291.8 mV         296.0 mV
-ss_hot    2.09            4.88              280.9 mV         285.2 mV
-ss_cold   0.84            3.55              269.9 mV         272.1 mV
-ff_cold   0.60            3.89              293.1 mV         298.9 mV
-ff_hot    1.89            5.72              308.4 mV         314.5 mV
+tt        0.51            3.24              291.7 mV         295.9 mV
+ss_hot    1.94            4.73              280.5 mV         284.8 mV
+ss_cold   0.80            3.51              269.8 mV         272.0 mV
+ff_cold   0.59            3.88              293.1 mV         298.8 mV
+ff_hot    1.83            5.66              308.2 mV         314.4 mV
 ========= =============== ================= ================ ==================
 
 The limit is 5 %, so the 0.5 us range misses it at ff_hot. The model's peak is high on that range at every

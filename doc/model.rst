@@ -122,7 +122,7 @@ percent of the latter, the model's peaks and peaking times, and the chain's (``c
 Agreement
 ---------
 
-The figures come from one ``signoff run signoff/hunshape.toml --only spec -j 2``, with the extracted core in
+The figures come from one ``make test`` run of ``.ci/run`` on a clean clone, with the extracted core in
 the chain and every other cell from its schematic. The error is the model's peak against the transistors' for
 40,000 electrons, and the specification's limit is 5 %. The model's own peaks hold the project rows
 ``model_peak_2us`` and ``model_peak_0p5us`` (240 to 360 mV) at every corner.
@@ -137,30 +137,30 @@ the chain and every other cell from its schematic. The error is the model's peak
      - model peak, 2 us
      - model peak, 0.5 us
    * - tt
-     - 0.55 %
-     - 3.28 %
-     - 291.8 mV
-     - 296.0 mV
+     - 0.51 %
+     - 3.24 %
+     - 291.7 mV
+     - 295.9 mV
    * - ss_hot
-     - 2.09 %
-     - 4.88 %
-     - 280.9 mV
-     - 285.2 mV
+     - 1.94 %
+     - 4.73 %
+     - 280.5 mV
+     - 284.8 mV
    * - ss_cold
-     - 0.84 %
-     - 3.55 %
-     - 269.9 mV
-     - 272.1 mV
+     - 0.80 %
+     - 3.51 %
+     - 269.8 mV
+     - 272.0 mV
    * - ff_cold
-     - 0.60 %
-     - 3.89 %
+     - 0.59 %
+     - 3.88 %
      - 293.1 mV
-     - 298.9 mV
+     - 298.8 mV
    * - ff_hot
-     - 1.89 %
-     - 5.72 %
-     - 308.4 mV
-     - 314.5 mV
+     - 1.83 %
+     - 5.66 %
+     - 308.2 mV
+     - 314.4 mV
 
 The model is high at every corner of the 0.5 us range and misses the limit at ff_hot, and its peaking time is
 3 to 4 % short there. The design failures give what was tried. In a separate run of the model's own AC on
