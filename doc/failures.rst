@@ -174,7 +174,12 @@ Model peak high on the 0.5 us range
    pole behind each stage, fitted with the stage's own from the complex response, gives 3.3 % and 5.7 % with the
    peaking time 3 to 4 % short. In a separate run of the model's own AC on the fitted values of tt, its response
    stayed within 1 % of the chain's between 10 kHz and 630 kHz, and above 1 MHz the chain kept up to 1.9 times the
-   model's, from the attenuators' lead capacitors. Not fixed; see the pending list.
+   model's, from the attenuators' lead capacitors. The excess came from ahead of the stages. Compared node by
+   node at tt, the model's csa rose to 57 mV within 30 ns against the chain's 52 mV at 210 ns, and its shaper
+   output peaked 12 % high and 25 ns early. The model's input was an ideal virtual ground, where the chain's csa,
+   of open-loop gain 715 at tt and 430 at ff_hot, leaves about 4 % of the charge on the 3 pF sensor and moves
+   the rest through Cf in about 27 ns. Every stage was fitted against the pin current, which hides both. The
+   model now carries the csa's gain and pole, fitted from ``amp`` against ``in``.
 
 DC sweeps slow in the model bench
    With the operating-point settings that signoff gives every run, each point of the leakage sweep and of the

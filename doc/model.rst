@@ -10,12 +10,16 @@ stage's state and is built from ``ddt`` on those nodes alone, because OpenVAF co
 Stages
 ------
 
-The input pin is a virtual ground at ``va`` through ``input_conductance``, and the current that it takes is
-the charge amplifier's input current. The node ``feedback`` holds the voltage across Cf, V(in) less V(amp).
-Cf integrates the input current and Mf discharges it. Mf's gate and drain stay put while its source follows
-``amp``, so it conducts as a diode, ``isat (exp(V / slope_voltage) - 1)``. Its current rises exponentially
-as ``amp`` falls and stops at ``isat`` as ``amp`` rises. Beyond ``feedback_limit`` the amplifier's output
-floor is reached and further charge is lost.
+The charge amplifier is an amplifier of open-loop gain ``csa_gain`` with one pole of time constant
+``csa_tau``. Its node ``amplifier`` holds V(amp) less ``va`` and is driven by V(in) less ``va``. The node
+``feedback`` holds the voltage across Cf, V(in) less V(amp), and the input pin takes the current of Cf and Mf.
+With the sensor on ``in``, the finite gain leaves a share Cdet / (``csa_gain`` Cf) of the charge on the sensor,
+and the pole moves the rest through Cf with a time constant near Cdet ``csa_tau`` / (``csa_gain`` Cf). On the
+0.5 us range, where Cf is about 0.1 pF against the 3 pF sensor, these are about 4 % and 27 ns at tt, and they
+set the model's peak there. Cf integrates the input current and Mf discharges it. Mf's gate and drain stay put
+while its source follows ``amp``, so it conducts as a diode, ``isat (exp(V / slope_voltage) - 1)``. Its
+current rises exponentially as ``amp`` falls and stops at ``isat`` as ``amp`` rises. Beyond ``feedback_limit``
+the amplifier's output floor is reached and further charge is lost.
 
 The pole-zero network puts ``pole_zero_ratio`` times (Cf dV/dt + ``pole_zero_match`` times Mf's current) into the
 shaper's virtual ground. With a match of one this is the input current times N exactly, whatever Mf does, and
@@ -48,6 +52,10 @@ fitted by the ``model`` bench at the corner it runs, from the runs in the next s
    * - ``va``, ``vb``, ``follower_offset``, ``supply_current``
      - rest levels of ``in`` and ``s2``, the follower's shift, the supply current
      - operating point of the chain
+   * - ``csa_gain_*``, ``csa_tau_*``
+     - the csa's open-loop gain and its pole
+     - ``amp`` / ``in``, the real part of its inverse an eighth below 1 / (pi peaking time), the imaginary part
+       at it
    * - ``cf_*``
      - Cf on each range
      - csa admittance at 2 kHz
@@ -76,8 +84,8 @@ fitted by the ``model`` bench at the corner it runs, from the runs in the next s
      - the follower's bend onto its floor
      - ``buffer`` on ``bias``, its input swept in DC, at the foot of its tangent at the rest level of ``s2``
 
-``feedback_limit``, ``input_conductance``, ``output_resistance`` and ``reference_resistance`` keep their
-defaults (0.3 V, 1 mS, 2 kohm, 500 kohm).
+``feedback_limit``, ``output_resistance`` and ``reference_resistance`` keep their defaults (0.3 V, 2 kohm,
+500 kohm).
 
 The model bench
 ---------------
@@ -106,7 +114,7 @@ record. The fits are ``measure/fit.tcl``.
    * - ``chain_ac``
      - ``hunshape`` with the pulse bench's sensor, range drive and load, operating point and AC from 10 Hz to
        10 MHz, on each range
-     - levels, every stage's gain and poles, the pole-zero match and the restorer
+     - levels, the csa's open-loop gain, every stage's gain and poles, the pole-zero match and the restorer
    * - ``model_pulse``
      - the model with the fitted parameters and the pulse bench's sources, 40,000 electrons, on each range
      - ``peak_2us_mv``, ``peak_0p5us_mv``
@@ -162,11 +170,13 @@ the chain and every other cell from its schematic. The error is the model's peak
      - 308.4 mV
      - 314.5 mV
 
-The model is high at every corner of the 0.5 us range and misses the limit at ff_hot, and its peaking time is
-3 to 4 % short there. The design failures give what was tried. In a separate run of the model's own AC on
-the fitted values of tt, its response from ``in`` to ``out`` stayed within 1 % of the chain's from 10 kHz to
-630 kHz, and above 1 MHz the chain kept up to 1.9 times the model's, from the attenuators' lead capacitors,
-which a further pole per stage does not describe.
+The csa's open-loop gain decides the agreement on the 0.5 us range. Every other stage is fitted against the
+current into ``in``, which already has the sensor's share taken off, so a model with an ideal virtual ground
+takes the whole charge within nanoseconds and peaks high and early. Its error then follows Cdet / (``csa_gain``
+Cf), which is four times larger on the 0.5 us range than on the 2 us range, and largest at ff_hot, where the
+gain falls to about 430 against 715 at tt. The chain's pulse for 4,000 electrons, scaled by ten, stays within
+0.2 % of its pulse for 40,000 at ``sh`` and ``s2``, so no large-signal effect enters. The design failures give
+the earlier fits.
 
 Pulse trains
 ------------

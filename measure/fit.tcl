@@ -11,7 +11,9 @@ namespace eval fit {
     variable match_hz 200
     variable feedback_hz 2000
     variable response_stop_hz 1e7
-    variable columns {frequency input_re input_im amp_re amp_im sh_re sh_im s1_re s1_im s2_re s2_im out_re out_im}
+    variable columns {
+        frequency input_re input_im in_re in_im amp_re amp_im sh_re sh_im s1_re s1_im s2_re s2_im out_re out_im
+    }
 }
 
 proc fit::divide {a b} {
@@ -113,6 +115,20 @@ proc fit::pole {low high} {
     dict create gain $gain tau [expr {sqrt($excess) / $omega}] delay 0.0
 }
 
+# An amplifier A / (1 + j w tau) gives A from the real part of its inverse, and tau from the imaginary part.
+# The first is read below, the second at the frequency where the pulse has its energy.
+proc fit::lag {low high} {
+    lassign $low ratio
+    lassign [divide {1 0} $ratio] re
+    if {$re == 0} {
+        error "a response with no real part has no gain"
+    }
+    set gain [expr {1.0 / $re}]
+    lassign $high ratio omega
+    lassign [divide [list $gain 0] $ratio] - imaginary
+    dict create gain $gain tau [expr {$imaginary / $omega}]
+}
+
 proc fit::ratio {point numerator denominator} {
     list [divide [dict get $point $numerator] [dict get $point $denominator]] [dict get $point omega]
 }
@@ -138,6 +154,13 @@ proc fit::stages {path peaking_time pole_zero_ratio} {
     set omega [dict get $point omega]
     set low [sample $response $gain_hz]
     set high [sample $response $stage_hz]
+
+    # The csa's own gain, amp against in, sets how much of the sensor's charge stays on the sensor and how
+    # fast the rest moves through Cf. Every other fit is taken against the pin current, which hides both.
+    set amplifier [lag [ratio $low amp in] [ratio $high amp in]]
+    set csa_gain [expr {-[dict get $amplifier gain]}]
+    set csa_tau [dict get $amplifier tau]
+
     set match 1.0
     for {set round 0} {$round < 2} {incr round} {
         set shaped {}
@@ -174,13 +197,14 @@ proc fit::stages {path peaking_time pole_zero_ratio} {
     }
     set restore [expr {-1.0 / ([dict get $point omega] * $inverse)}]
 
-    foreach {name value} [list cf $cf conductance $conductance rs $rs cs $cs gain1 $gain1 gain2 $gain2 \
-        follower $follower match $match] {
+    foreach {name value} [list csa_gain $csa_gain csa_tau $csa_tau cf $cf conductance $conductance \
+        rs $rs cs $cs gain1 $gain1 gain2 $gain2 follower $follower match $match] {
         if {$value <= 0} {
             error "$path gives a $name of $value, which no working stage has"
         }
     }
-    dict create cf $cf conductance $conductance rs $rs cs $cs delay_shaper [dict get $shaper delay] \
+    dict create csa_gain $csa_gain csa_tau $csa_tau cf $cf conductance $conductance \
+        rs $rs cs $cs delay_shaper [dict get $shaper delay] \
         gain1 $gain1 tau1 [dict get $first tau] delay1 [dict get $first delay] \
         gain2 $gain2 tau2 [dict get $second tau] delay2 [dict get $second delay] \
         follower $follower restore_tau $restore pole_zero_match $match
@@ -316,6 +340,8 @@ proc fit::parameters {feedback limits levels ranges floor} {
     set follower [dict get $slow follower]
     set parameters [dict create \
         va [dict get $levels va] \
+        csa_gain_2us [dict get $slow csa_gain] csa_gain_0p5us [dict get $fast csa_gain] \
+        csa_tau_2us [dict get $slow csa_tau] csa_tau_0p5us [dict get $fast csa_tau] \
         cf_2us [dict get $slow cf] cf_0p5us [dict get $fast cf] \
         isat [dict get $feedback isat] slope_voltage [dict get $feedback slope_voltage] \
         pole_zero_match [dict get $slow pole_zero_match] \

@@ -9,11 +9,14 @@ module hunshape(in, out, rng, iref, vdd, vss);
     electrical in, out, rng, iref, vdd, vss;
 
     // state of each stage, relative to its rest level
-    electrical feedback, shaper, shaper_late, first, first_late, second, second_late, restore;
+    electrical amplifier, feedback, shaper, shaper_late, first, first_late, second, second_late, restore;
 
     // charge amplifier
     `instance parameter real va = 1.2 from (0:inf);
-    `instance parameter real input_conductance = 1e-3 from (0:inf);
+    `instance parameter real csa_gain_2us = 650 from (0:inf);
+    `instance parameter real csa_gain_0p5us = 720 from (0:inf);
+    `instance parameter real csa_tau_2us = 2.1e-6 from (0:inf);
+    `instance parameter real csa_tau_0p5us = 0.72e-6 from (0:inf);
     `instance parameter real cf_2us = 400e-15 from (0:inf);
     `instance parameter real cf_0p5us = 100e-15 from (0:inf);
     `instance parameter real isat = 150e-12 from (0:inf);
@@ -62,17 +65,15 @@ module hunshape(in, out, rng, iref, vdd, vss);
     `instance parameter real supply_current = 190e-6 from [0:inf);
     `instance parameter real reference_resistance = 500e3 from (0:inf);
 
-    // The feedback node's equation is divided by this conductance, so that its picoampere terms stay
-    // far above the solver's absolute current tolerance. The other nodes take one ampere per volt.
-    `instance parameter real feedback_scale = 1e-9 from (0:inf);
-
-    real select, cf, rs, cs, gain1, gain2, tau1, tau2, delay_shaper, delay1, delay2;
-    real input_current, discharge, overflow, excess, pole_zero_current;
+    real select, csa_gain, csa_tau, cf, rs, cs, gain1, gain2, tau1, tau2, delay_shaper, delay1, delay2;
+    real sensed, discharge, overflow, excess, pole_zero_current;
     real first_drive, first_load, second_drive, second_load, follower_line;
 
     analog begin
         // range selection, smooth in the range pin
         select = 0.5 * (1 + tanh((V(rng, vss) - 0.5 * V(vdd, vss)) / 0.05));
+        csa_gain = csa_gain_2us + select * (csa_gain_0p5us - csa_gain_2us);
+        csa_tau = csa_tau_2us + select * (csa_tau_0p5us - csa_tau_2us);
         cf = cf_2us + select * (cf_0p5us - cf_2us);
         rs = rs_2us + select * (rs_0p5us - rs_2us);
         cs = cs_2us + select * (cs_0p5us - cs_2us);
@@ -84,9 +85,11 @@ module hunshape(in, out, rng, iref, vdd, vss);
         delay1 = delay1_2us + select * (delay1_0p5us - delay1_2us);
         delay2 = delay2_2us + select * (delay2_0p5us - delay2_2us);
 
-        // virtual ground at va
-        input_current = input_conductance * (V(in, vss) - va);
-        I(in, vss) <+ input_current;
+        // The amplifier's finite gain and pole leave part of the charge on the sensor, and move the rest
+        // through Cf over tens of nanoseconds on the 0.5 us range.
+        sensed = V(in, vss) - va;
+        I(amplifier) <+ csa_tau * ddt(V(amplifier)) + V(amplifier) + csa_gain * sensed;
+        I(feedback) <+ V(feedback) - sensed + V(amplifier);
 
         // charge on cf, discharged by mf in weak inversion
         // Mf's drain and gate stay put while its source follows amp, so it conducts as a diode of
@@ -96,7 +99,7 @@ module hunshape(in, out, rng, iref, vdd, vss);
         // The amplifier's output stops at its floor, and the charge beyond it is lost.
         excess = (V(feedback) - feedback_limit) / 0.005;
         overflow = 1e-6 * 0.005 * (excess > 30 ? excess : ln(1 + exp(excess)));
-        I(feedback) <+ (cf * ddt(V(feedback)) + discharge + overflow - input_current) / feedback_scale;
+        I(in, vss) <+ cf * ddt(V(feedback)) + discharge + overflow;
 
         // mpz and cpz copy the feedback pair's current into the shaper's virtual ground
         pole_zero_current = pole_zero_ratio * (cf * ddt(V(feedback)) + pole_zero_match * discharge);

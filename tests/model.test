@@ -48,6 +48,22 @@ test fit-delays {each stage's further pole comes back within a tenth} -body {
     }
 } -result {ok ok ok}
 
+test fit-csa {the csa's open-loop gain and pole come back} -body {
+    set fitted [stages_of model_response.dat]
+    set known [cases::model_stages]
+    list [relative [dict get $fitted csa_gain] [dict get $known csa_gain] 1e-6] \
+        [relative [dict get $fitted csa_tau] [dict get $known csa_tau] 1e-6]
+} -result {ok ok}
+
+test fit-lag {an inverting amplifier of 700 with its pole at 1 us, read at 20 kHz and 160 kHz} -body {
+    set points [lmap frequency {20e3 160e3} {
+        set omega [expr {2 * acos(-1) * $frequency}]
+        list [fit::divide {-700 0} [list 1 [expr {$omega * 1e-6}]]] $omega
+    }]
+    set amplifier [fit::lag {*}$points]
+    list [relative [dict get $amplifier gain] -700 1e-9] [relative [dict get $amplifier tau] 1e-6 1e-9]
+} -result {ok ok}
+
 test fit-cut-row {a response cut inside a row fails} -body {
     list [catch {stages_of model_response_cut.dat} message] [string match {*ends inside a row} $message]
 } -result {1 1}

@@ -44,6 +44,8 @@ echo "supply = $&supply" >> $RUN_levels.txt
 ac dec 10 10 10meg
 let input_re = real(i(vsense))
 let input_im = imag(i(vsense))
+let in_re = real(v(in))
+let in_im = imag(v(in))
 let amp_re = real(v(xdut.amp))
 let amp_im = imag(v(xdut.amp))
 let sh_re = real(v(xdut.sh))
@@ -56,6 +58,6 @@ let out_re = real(v(out))
 let out_im = imag(v(out))
 set wr_singlescale
 set wr_vecnames
-wrdata $RUN.dat input_re input_im amp_re amp_im sh_re sh_im s1_re s1_im s2_re s2_im out_re out_im
+wrdata $RUN.dat input_re input_im in_re in_im amp_re amp_im sh_re sh_im s1_re s1_im s2_re s2_im out_re out_im
 .endc
 .end
