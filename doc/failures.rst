@@ -247,3 +247,5 @@ Pulse train stalled under trapezoidal integration
    injected triangles the model's nanosecond input pole rang from step to step, and the time step fell to
    0.18 ns, so a 20 ms train would have needed some hundred million steps. ``bench/model/pileup.spice`` integrates with Gear,
    which damps that ringing, and the steps stay near their limit of a 25th of the peaking time between hits.
+   The model now carries the csa's fitted gain and pole in place of that input pole, and in a 3 ms run at
+   31 kHz trapezoidal integration took 39,148 points against Gear's 39,407. Gear is kept.

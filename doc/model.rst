@@ -185,8 +185,8 @@ Pulse trains
 bench's sensor, 100 pA of leakage and the 2 pF load. ``measure/pileup.tcl`` draws the hit times from a seeded
 generator and measures the baseline, the piled-up hits and the peaks, and ``measure/count_rate.tcl`` fits the
 model, climbs a ladder of rates on each range and compares the baseline shift with the transistor chain's
-pulse area. The bench integrates with Gear, because trapezoidal steps ring on the model's input pole at each
-20 ns edge. ``make count_rate`` makes the record, which the records of the long runs give.
+pulse area. The bench integrates with Gear, which damps step-to-step ringing at the injected triangles'
+20 ns edges. ``make count_rate`` makes the record, which the records of the long runs give.
 
 Not modelled: the voltage swings of the stages ahead of the follower, the range switches' charge injection
 and noise. ``feedback_limit`` is not fitted. In the count-rate record V(in) less V(amp) stayed below 0.2 V at

@@ -28,8 +28,7 @@ vss vss 0 0
 * sampling capacitor of the ADC, 2 pF
 xload out vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 
-* Gear integration, because trapezoidal steps near 20 ns ring on the model's nanosecond input pole and
-* collapse the time step.
+* Gear integration, which damps the step-to-step ringing that trapezoidal steps can show at the 20 ns edges.
 .options method=gear
 
 .control
