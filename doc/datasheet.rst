@@ -100,8 +100,8 @@ output baseline (mV)                         both   325.6 (ss_cold) 357.9   392.
 integral nonlinearity, 4,000 to 40,000 e (%) 2 us                   0.03                    1 at tt       extracted
 integral nonlinearity, 4,000 to 40,000 e (%) 0.5 us                 0.10                    1 at tt       extracted
 undershoot, 20 mismatch samples (% of peak)  0.5 us                         0.76 (tt)       at most 3     extracted
-model peak against the chain (%)             2 us   0.51 (tt)       0.51    1.94 (ss_hot)   at most 5     model
-model peak against the chain (%)             0.5 us 3.24 (tt)       3.24    5.66 (ff_hot)   at most 5     model
+model peak against the chain (%)             2 us   0.01 (ss_cold)  0.44    1.12 (ss_hot)   at most 5     model
+model peak against the chain (%)             0.5 us 0.23 (ff_hot)   0.38    2.04 (ss_hot)   at most 5     model
 ============================================ ====== =============== ======= =============== ============= =========
 
 The typical ENC on the 2 us range misses the specification's stretch goal of 200 electrons. The csa, shaper
@@ -142,16 +142,16 @@ leakage for 20 ms, and measures after the first 8 ms. Each cell gives tt, then s
 =================================================== ============== =============== ===============
 figure                                              range          at 31 kHz       at 100 kHz
 =================================================== ============== =============== ===============
-baseline shift (mV)                                 2 us           -30.3, -33.7
+baseline shift (mV)                                 2 us           -30.2, -33.7
 baseline shift (mV)                                 0.5 us         -6.7, -7.5      -20.8, -23.3
-baseline wander (mV rms)                            2 us           2.66, 2.54
+baseline wander (mV rms)                            2 us           2.65, 2.52
 baseline wander (mV rms)                            0.5 us         0.57, 0.53      1.12, 1.06
-hits piled up by more than 5 % (%)                  2 us           20.3, 22.9
-hits piled up by more than 5 % (%)                  0.5 us         6.6, 7.1        17.2, 18.8
-peak spread over every hit (% rms)                  2 us           31.2, 32.9
-peak spread over every hit (% rms)                  0.5 us         19.4, 19.8      26.4, 28.1
-isolated peak (mV)                                  2 us           295.7, 283.9
-isolated peak (mV)                                  0.5 us         300.1, 287.6    300.1, 287.5
+hits piled up by more than 5 % (%)                  2 us           20.8, 22.6
+hits piled up by more than 5 % (%)                  0.5 us         6.9, 7.4        18.3, 20.0
+peak spread over every hit (% rms)                  2 us           31.3, 32.5
+peak spread over every hit (% rms)                  0.5 us         20.1, 20.3      27.6, 29.0
+isolated peak (mV)                                  2 us           294.6, 282.9
+isolated peak (mV)                                  0.5 us         299.1, 286.2    299.8, 286.8
 =================================================== ============== =============== ===============
 
 The baseline falls by 0.92 mV per kHz of hit rate on the 2 us range and by 0.20 mV per kHz on the 0.5 us range
@@ -178,11 +178,11 @@ against the chain with the extracted core.
 ========= =============== ================= ================ ==================
 corner    error, 2 us (%) error, 0.5 us (%) model peak, 2 us model peak, 0.5 us
 ========= =============== ================= ================ ==================
-tt        0.51            3.24              291.7 mV         295.9 mV
-ss_hot    1.94            4.73              280.5 mV         284.8 mV
-ss_cold   0.80            3.51              269.8 mV         272.0 mV
-ff_cold   0.59            3.88              293.1 mV         298.8 mV
-ff_hot    1.83            5.66              308.2 mV         314.4 mV
+tt        0.44            0.38              289.0 mV         287.7 mV
+ss_hot    1.12            2.04              278.3 mV         277.5 mV
+ss_cold   0.01            1.15              267.7 mV         265.8 mV
+ff_cold   0.62            0.61              289.6 mV         289.4 mV
+ff_hot    0.05            0.23              302.8 mV         296.8 mV
 ========= =============== ================= ================ ==================
 
 The limit is 5 %, and both ranges meet it at every corner. The model carries the csa's open-loop gain and

@@ -145,38 +145,38 @@ the chain and every other cell from its schematic. The error is the model's peak
      - model peak, 2 us
      - model peak, 0.5 us
    * - tt
-     - 0.51 %
-     - 3.24 %
-     - 291.7 mV
-     - 295.9 mV
+     - 0.44 %
+     - 0.38 %
+     - 289.0 mV
+     - 287.7 mV
    * - ss_hot
-     - 1.94 %
-     - 4.73 %
-     - 280.5 mV
-     - 284.8 mV
+     - 1.12 %
+     - 2.04 %
+     - 278.3 mV
+     - 277.5 mV
    * - ss_cold
-     - 0.80 %
-     - 3.51 %
-     - 269.8 mV
-     - 272.0 mV
+     - 0.01 %
+     - 1.15 %
+     - 267.7 mV
+     - 265.8 mV
    * - ff_cold
-     - 0.59 %
-     - 3.88 %
-     - 293.1 mV
-     - 298.8 mV
+     - 0.62 %
+     - 0.61 %
+     - 289.6 mV
+     - 289.4 mV
    * - ff_hot
-     - 1.83 %
-     - 5.66 %
-     - 308.2 mV
-     - 314.4 mV
+     - 0.05 %
+     - 0.23 %
+     - 302.8 mV
+     - 296.8 mV
 
 The csa's open-loop gain decides the agreement on the 0.5 us range. Every other stage is fitted against the
 current into ``in``, which already has the sensor's share taken off, so a model with an ideal virtual ground
 takes the whole charge within nanoseconds and peaks high and early. Its error then follows Cdet / (``csa_gain``
 Cf), which is four times larger on the 0.5 us range than on the 2 us range, and largest at ff_hot, where the
 gain falls to about 430 against 715 at tt. The chain's pulse for 4,000 electrons, scaled by ten, stays within
-0.2 % of its pulse for 40,000 at ``sh`` and ``s2``, so no large-signal effect enters. The design failures give
-the earlier fits.
+0.2 % of its pulse for 40,000 at ``sh`` and ``s2``, so no large-signal effect enters. The model's 0.5 us
+peaking time lies 1.4 to 1.7 % after the chain's at every corner. The design failures give the earlier fits.
 
 Pulse trains
 ------------

@@ -264,10 +264,10 @@ specification's rates until the first at which the chain does not recover.
 The same command runs one pulse of the transistor chain and takes its area above the baseline over 4.5
 peaking times. Because the restorer holds the mean of ``s2`` at ``vb``, the baseline between hits must fall by
 the hit rate times that area, which the table gives as the prediction from the chain. The model's own pulse
-area lies within 1.3 % (2 us) and 2.0 % (0.5 us) of the chain's at both corners.
+area lies within 1.9 % (2 us) and 1.3 % (0.5 us) of the chain's at both corners.
 
 The run was ``make count_rate`` (``signoff run runs/count_rate.toml -j 2 -v``) at tt and ss_hot, and took
-1,524 s of wall time. It ended SIGNOFF PASS. signoff labels the figures of this command bench as measured on
+984 s of wall time. It ended SIGNOFF PASS. signoff labels the figures of this command bench as measured on
 the schematic, but every figure of the trains comes from the model. Each cell gives tt, then ss_hot.
 
 ========== =============== =============== ============== ============= ============= ================
@@ -276,33 +276,33 @@ rate (kHz) hits            baseline shift  prediction     baseline      piled-up
                                            (mV)
 ========== =============== =============== ============== ============= ============= ================
 **2 us**
-1          18              -1.4, -1.5      -0.9, -1.0     0.77, 0.69    0, 0          0.4, 0.3
-10         119             -9.2, -10.3     -9.2, -10.2    1.39, 1.26    3.4, 5.0      11.3, 11.8
-20         231             -17.5, -19.5    -18.5, -20.4   1.86, 1.79    18.2, 20.8    31.2, 32.3
-31         389             -30.3, -33.7    -28.7, -31.6   2.66, 2.54    20.3, 22.9    31.2, 32.9
-62         739             -57.5, -64.0    -57.3, -63.2   2.97, 2.65    39.9, 44.9    43.4, 46.0
-125        1,453           -114.4, -126.7  -115.6, -127.5 5.80, 5.14    61.7, 65.3    56.1, 60.1
-250        2,961           -226.9, -241.6  -231.2, -255.0 10.3, 8.1     88.8, 92.1    81.1, 86.5
-500        5,868           -349.6, not run -462.3         1.09          98.5          107.2
+1          18              -1.4, -1.5      -0.9, -1.0     0.76, 0.68    0, 0          0.3, 0.3
+10         119             -9.2, -10.3     -9.2, -10.2    1.38, 1.25    3.4, 5.0      11.3, 11.7
+20         231             -17.5, -19.4    -18.5, -20.4   1.85, 1.78    18.2, 19.9    31.4, 32.0
+31         389             -30.2, -33.7    -28.7, -31.6   2.65, 2.52    20.8, 22.6    31.3, 32.5
+62         739             -57.4, -63.9    -57.3, -63.2   2.96, 2.64    40.7, 43.7    43.6, 45.6
+125        1,453           -114.3, -126.4  -115.6, -127.5 5.78, 5.12    62.7, 64.2    56.5, 59.5
+250        2,961           -226.6, -241.3  -231.2, -255.0 10.2, 8.1     88.9, 92.3    81.8, 85.8
+500        5,868           -349.5, not run -462.3         1.10          98.6          108.3
 **0.5 us**
-1          13              -0.19, -0.21    -0.20, -0.22   0.12, 0.11    0, 0          0.1, 0.1
-10         112             -1.95, -2.20    -2.03, -2.25   0.39, 0.37    1.8, 1.8      12.8, 12.9
-20         212             -3.66, -4.10    -4.07, -4.49   0.49, 0.47    2.8, 3.3      5.1, 6.7
-31         393             -6.70, -7.48    -6.30, -6.96   0.57, 0.53    6.6, 7.1      19.4, 19.8
-62         763             -13.0, -14.5    -12.6, -13.9   1.13, 1.08    11.5, 12.3    20.8, 22.6
-100        1,225           -20.8, -23.3    -20.3, -22.5   1.12, 1.06    17.2, 18.8    26.4, 28.1
-200        2,428           -41.6, -46.4    -40.7, -44.9   1.66, 1.51    29.9, 32.8    37.8, 40.4
-400        4,870           -82.9, -92.0    -81.3, -89.8   2.40, 2.26    50.2, 54.4    48.9, 52.3
-800        9,604           -163.2, -178.6  -162.6, -179.6 2.89, 2.53    75.3, 78.1    73.2, 77.6
-1600       19,293          -305.7, -301.7  -325.2, -359.2 1.78, 0.94    96.6, 98.0    96.9, 102.0
+1          13              -0.19, -0.21    -0.20, -0.22   0.12, 0.11    0, 0          0.4, 0.5
+10         112             -1.95, -2.20    -2.03, -2.25   0.39, 0.37    1.8, 1.8      13.2, 13.2
+20         212             -3.66, -4.10    -4.07, -4.49   0.49, 0.47    2.8, 3.8      5.7, 7.0
+31         393             -6.70, -7.48    -6.30, -6.96   0.57, 0.53    6.9, 7.4      20.1, 20.3
+62         763             -13.0, -14.5    -12.6, -13.9   1.12, 1.08    12.3, 12.7    21.8, 23.3
+100        1,225           -20.8, -23.3    -20.3, -22.5   1.12, 1.06    18.3, 20.0    27.6, 29.0
+200        2,428           -41.7, -46.5    -40.7, -44.9   1.66, 1.51    32.4, 34.4    39.3, 41.8
+400        4,870           -83.0, -92.1    -81.3, -89.8   2.40, 2.26    53.9, 56.9    50.7, 54.0
+800        9,604           -163.3, -178.6  -162.6, -179.6 2.90, 2.52    78.1, 79.6    75.0, 79.5
+1600       19,293          -305.5, -301.6  -325.2, -359.2 1.78, 0.95    95.2, 97.9    98.5, 104.0
 ========== =============== =============== ============== ============= ============= ================
 
 ======================================================= ============== ============== ==============
 figure                                                  limit          tt             ss_hot
 ======================================================= ============== ============== ==============
-single pulse in the train bench, 2 us, 0.5 us (mV)      printed        294.7, 300.2   281.8, 287.5
-isolated peak, 2 us at 31 kHz (mV)                      240 to 360     295.7          283.9
-isolated peak, 0.5 us at 20 and 100 kHz (mV)            240 to 360     300.0, 300.1   287.5, 287.5
+single pulse in the train bench, 2 us, 0.5 us (mV)      printed        292.2, 297.3   283.5, 284.4
+isolated peak, 2 us at 31 kHz (mV)                      240 to 360     294.6          282.9
+isolated peak, 0.5 us at 20 and 100 kHz (mV)            240 to 360     298.7, 299.8   285.9, 286.8
 recovers, 2 us at 31 kHz, 0.5 us at 20 and 100 kHz      1              1, 1, 1        1, 1, 1
 highest rate that recovers, 2 us (kHz)                  printed        250            125
 first rate that does not, 2 us (kHz)                    printed        500            250
@@ -312,22 +312,22 @@ Isat less the leakage over one hit's charge (kHz)       printed        13.2     
 ======================================================= ============== ============== ==============
 
 The baseline falls with the hit rate as the pulse area predicts, by 0.92 mV per kHz on the 2 us range and 0.20
-mV per kHz on the 0.5 us range at tt. The isolated peaks stay within 0.4 % of the single pulse at tt and 0.9 % at
-ss_hot up to 125 kHz on the 2 us range and 400 kHz on the 0.5 us range. The chain stops recovering where the fallen baseline meets
+mV per kHz on the 0.5 us range at tt. The isolated peaks stay within 1.3 % of the single pulse at both corners up
+to 125 kHz on the 2 us range and 400 kHz on the 0.5 us range. The chain stops recovering where the fallen baseline meets
 the follower's floor at ``vss``. At tt on the 2 us range the baseline stood at 131 mV under 250 kHz and
-isolated peaks were 0.8 % low, and at 500 kHz it stood at 8 mV and they were 34 % low. At ss_hot the 250 kHz
-rung lost 5.3 %, so that corner stops one rung earlier. The plan's limit of Isat less the leakage over one
+isolated peaks were 0.3 % low, and at 500 kHz it stood at 8 mV and they were 34 % low. At ss_hot the 250 kHz
+rung lost 6.2 %, so that corner stops one rung earlier. The plan's limit of Isat less the leakage over one
 hit's charge does not apply, because Mf's current is not held at Isat: the model carries its diode law, and
-V(in) less V(amp) peaked at 81 mV at tt under 31 kHz and 109 mV under 250 kHz on the 2 us range.
+V(in) less V(amp) peaked at 81 mV at tt under 31 kHz and 107 mV under 250 kHz on the 2 us range.
 
 The model holds the follower's floor but not the swing of ``s1`` and ``s2``. At 250 kHz on the 2 us range at
-tt, the follower's fitted gain puts ``s2`` about 0.35 V below its rest level of 0.98 V. Whether the second
+tt, the follower's fitted gain puts ``s2`` about 0.26 V below its rest level. Whether the second
 stage keeps its gain there was not run on the transistors, so the highest rates above are upper bounds.
 
 The piled-up share and the peak spread count every hit after the settling. At the lower rates a few hits that
-fall on another's pulse carry most of the spread, so the spread does not rise evenly with the rate (12.8 % at
-10 kHz and 5.1 % at 20 kHz on the 0.5 us range at tt). The baseline wander is the rms spread of the baseline
-samples. At tt it grows to 10.3 mV at 250 kHz on the 2 us range and to 2.9 mV at 800 kHz on the 0.5 us range.
+fall on another's pulse carry most of the spread, so the spread does not rise evenly with the rate (13.2 % at
+10 kHz and 5.7 % at 20 kHz on the 0.5 us range at tt). The baseline wander is the rms spread of the baseline
+samples. At tt it grows to 10.2 mV at 250 kHz on the 2 us range and to 2.9 mV at 800 kHz on the 0.5 us range.
 
 .. image:: pileup.png
 

@@ -73,9 +73,9 @@ rows that are not met are listed with their reasons in `signoff/pending`.
 | INL, 4,000 to 40,000 e, stretch | at most 1 % | both | 0.10 % | | yes |
 | transconductor unit error at 135 mV (project row) | at most 2 % | | 1.33 % | 2.67 % (ss_hot) | no |
 | transconductor unit error at 353 mV (project row) | at most 2 % | | 0.72 % | 1.47 % (ss_cold) | yes |
-| model agreement | at most 5 % | 2 us | 0.51 % | 1.94 % (ss_hot) | yes |
-| model agreement | at most 5 % | 0.5 us | 3.24 % | 5.66 % (ff_hot) | no |
-| model's own peak (project rows) | 240 to 360 mV | both | 291.7 mV, 295.9 mV | 269.8 mV (ss_cold), 314.4 mV (ff_hot) | yes |
+| model agreement | at most 5 % | 2 us | 0.44 % | 1.12 % (ss_hot) | yes |
+| model agreement | at most 5 % | 0.5 us | 0.38 % | 2.04 % (ss_hot) | yes |
+| model's own peak (project rows) | 240 to 360 mV | both | 289.0 mV, 287.7 mV | 265.8 mV (ss_cold), 302.8 mV (ff_hot) | yes |
 
 The same run's `signoff run signoff/csa.toml` ends SIGNOFF PASS: DRC and LVS of the drawn core are clean, its
 extracted loop keeps at least 81.4 degrees of phase margin with a 1 pF sensor, and the planted layout fault is
@@ -131,7 +131,7 @@ The tests run the measurement code's tcltest suite and then `signoff run` on eac
 samples and prints its verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 item that failed is listed in `signoff/pending`, the list of what is not met or not built yet, which CI prints.
 ngspice, tclsh, Magic, netgen and the SKY130 kit under `$PDK_ROOT` are needed too. One run of `.ci/run` on a clean
-clone took 11.6 minutes of wall time on 8 cores.
+clone took 10.3 minutes of wall time on 8 cores.
 
 Runs too long for CI have their own configurations under `runs/` and are recorded in `doc/records.rst`:
 
