@@ -45,10 +45,6 @@ proc count_rate::area {times output pulse edge tpeak} {
     expr {([waveform::mean $times $output $edge [expr {$edge + $span}]] - [dict get $pulse baseline]) * $span}
 }
 
-proc count_rate::largest {values} {
-    tcl::mathfunc::max {*}$values
-}
-
 proc count_rate::run {} {
     variable electron
     variable leakage
@@ -90,13 +86,7 @@ proc count_rate::run {} {
 
         # the transistor chain's pulse, for the shift that its area sets
         model::simulate [model::deck chain_pulse chain_$label $range]
-        lassign [waveform::columns [waveform::run_file chain_$label.dat] {time v(out) v(qstep)}] times output injection
-        waveform::complete $times [waveform::planned_stop [waveform::run_file chain_${label}_stop.txt]]
-        set edges [waveform::edges $times $injection]
-        if {[llength $edges] != 1} {
-            error "chain_$label.dat holds [llength $edges] charge edges where one was injected"
-        }
-        set edge [lindex $edges 0]
+        lassign [model::record chain_$label] times output edge
         set chain_pulse [waveform::pulse $times $output [lindex $times 0] $edge [lindex $times end]]
         set chain_area [area $times $output $chain_pulse $edge $tpeak]
         lappend figures single_${label}_mv [expr {1e3 * $single}] area_ratio_${label} [expr {$model_area / $chain_area}]
@@ -112,7 +102,7 @@ proc count_rate::run {} {
             lassign [train $parameters $range $name $hits $stop] times output feedback
             set rest [waveform::mean $times $output [expr {0.5 * $start}] $start]
             set result [pileup::train $times $output $hits $tpeak $settle $rest $single]
-            set feedback_peak [expr {1e3 * [largest $feedback]}]
+            set feedback_peak [expr {1e3 * [tcl::mathfunc::max {*}$feedback]}]
 
             # a short stretch of the settled train for the plot
             set channel [open [waveform::run_file $name.excerpt] w]

@@ -92,13 +92,18 @@ proc fit::magnitude {value} {
 # poles, and both poles from the complex value near them, where the pulse has its energy. The delay
 # stands for the amplifiers' and mirrors' own poles. A pair of complex or leading poles is read as one
 # pole of the same magnitude.
-proc fit::pole {low high} {
-    lassign $low ratio omega
+# gain from the real part of a ratio's inverse
+proc fit::gain {low} {
+    lassign $low ratio
     lassign [divide {1 0} $ratio] re
     if {$re == 0} {
         error "a response with no real part has no gain"
     }
-    set gain [expr {1.0 / $re}]
+    expr {1.0 / $re}
+}
+
+proc fit::pole {low high} {
+    set gain [gain $low]
     lassign $high ratio omega
     lassign [divide [list $gain 0] $ratio] real imaginary
     set sum [expr {$imaginary / $omega}]
@@ -118,12 +123,7 @@ proc fit::pole {low high} {
 # An amplifier A / (1 + j w tau) gives A from the real part of its inverse, and tau from the imaginary part.
 # The first is read below, the second at the frequency where the pulse has its energy.
 proc fit::lag {low high} {
-    lassign $low ratio
-    lassign [divide {1 0} $ratio] re
-    if {$re == 0} {
-        error "a response with no real part has no gain"
-    }
-    set gain [expr {1.0 / $re}]
+    set gain [gain $low]
     lassign $high ratio omega
     lassign [divide [list $gain 0] $ratio] - imaginary
     dict create gain $gain tau [expr {$imaginary / $omega}]

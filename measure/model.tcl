@@ -57,14 +57,20 @@ proc model::simulate {path} {
     }
 }
 
-proc model::peak {run} {
+# out and the charge edge of a pulse run
+proc model::record {run} {
     lassign [waveform::columns [waveform::run_file $run.dat] {time v(out) v(qstep)}] times output injection
     waveform::complete $times [waveform::planned_stop [waveform::run_file ${run}_stop.txt]]
     set edges [waveform::edges $times $injection]
     if {[llength $edges] != 1} {
         error "$run.dat holds [llength $edges] charge edges where one was injected"
     }
-    waveform::pulse $times $output [lindex $times 0] [lindex $edges 0] [lindex $times end]
+    list $times $output [lindex $edges 0]
+}
+
+proc model::peak {run} {
+    lassign [record $run] times output edge
+    waveform::pulse $times $output [lindex $times 0] $edge [lindex $times end]
 }
 
 # Parameters of the model at the corner from block runs on the transistors, also kept in parameters.txt
