@@ -131,7 +131,7 @@ The tests run the measurement code's tcltest suite and then `signoff run` on eac
 samples and prints its verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 item that failed is listed in `signoff/pending`, the list of what is not met or not built yet, which CI prints.
 ngspice, tclsh, Magic, netgen and the SKY130 kit under `$PDK_ROOT` are needed too. One run of `.ci/run` on a clean
-clone took 10.3 minutes of wall time on 8 cores.
+clone took 11.4 minutes of wall time on 8 cores and 69 minutes of CPU time.
 
 Runs too long for CI have their own configurations under `runs/` and are recorded in `doc/records.rst`:
 
