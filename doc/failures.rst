@@ -237,6 +237,14 @@ CI over its time budget
    100,000, and one ``make test`` takes about 40 core-minutes. The mismatch samples draw new values, so their figures
    moved within their spread.
 
+Unit count passed as m to the project's own cells
+   The integrator's sets of units were instances of ``ota`` and ``attenuator`` with ``m`` set to their count,
+   which reached the kit devices only because each of them stated ``m=1``. An extracted netlist states no
+   ``m``, so a drawn set would have become one unit without any error. The count is now the cells' ``units``
+   parameter, which each kit device carries as ``m`` and as ``mult``, and no instance of a project cell takes
+   ``m``. C / Gm of both stages (``gmc_ac``) and the pulse at tt on both ranges read the same to the last
+   printed digit before and after the change.
+
 Range-change record too short to settle
    With 2 ms between a toggle of ``rng`` and the next charge, ``out`` was still 4.3 mV from its baseline at tt,
    outside the 1 % band of 2.9 mV, because the baseline restorer takes back the offset step of the toggle at a

@@ -1,34 +1,33 @@
 .subckt integrator sh va vb s1 s1_fb s2 s2_fb restore restore_fb vbn vcn vbp vcp rng rng_b vdd vss
 
 * level shifts and attenuators
-* Each instance with m stands for that many units in parallel, and its units parameter gives their area to the kit's mismatch.
 * Eight attenuators in parallel cut the strings' and followers' noise power at the first stage input to an eighth,
 * which keeps the 0.5 us range's ENC under its limit.
-xshaperatten sh restore_fb sh_wide sh_narrow sh_base vbn vdd vss attenuator m=8 units=8
+xshaperatten sh restore_fb sh_wide sh_narrow sh_base vbn vdd vss attenuator units=8
 
 * Four attenuators in parallel keep the pole of the first load set's taps short.
-xfirstatten s1_fb va s1_wide s1_narrow s1_base vbn vdd vss attenuator m=4 units=4
+xfirstatten s1_fb va s1_wide s1_narrow s1_base vbn vdd vss attenuator units=4
 
 xsecondatten s2_fb vb s2_wide s2_narrow s2_base vbn vdd vss attenuator
 
 * first stage input set
 * Stage 1 has a gain of two, from four input units against two load units on the 2 us range. Twice the least
 * count, because at equal gain more units on more capacitance make less noise per unit of signal.
-xfirstinputfixed sh_wide sh_base s1 vdd vss vbp vcn vdd vss ota m=4 units=4
-xfirstinputswitched sh_wide sh_base s1 rng rng_b vbp vcn vdd vss ota m=12 units=12
+xfirstinputfixed sh_wide sh_base s1 vdd vss vbp vcn vdd vss ota units=4
+xfirstinputswitched sh_wide sh_base s1 rng rng_b vbp vcn vdd vss ota units=12
 
 * first stage load set
-xfirstloadfixed s1_wide s1_base s1 vdd vss vbp vcn vdd vss ota m=2 units=2
-xfirstloadswitched s1_wide s1_base s1 rng rng_b vbp vcn vdd vss ota m=6 units=6
+xfirstloadfixed s1_wide s1_base s1 vdd vss vbp vcn vdd vss ota units=2
+xfirstloadswitched s1_wide s1_base s1 rng rng_b vbp vcn vdd vss ota units=6
 
 * second stage input set
-xsecondinputfixed s1_wide s1_base s2 vdd vss vbp vcn vdd vss ota m=4 units=4
-xsecondinputswitched s1_wide s1_base s2 rng rng_b vbp vcn vdd vss ota m=12 units=12
+xsecondinputfixed s1_wide s1_base s2 vdd vss vbp vcn vdd vss ota units=4
+xsecondinputswitched s1_wide s1_base s2 rng rng_b vbp vcn vdd vss ota units=12
 
 * second stage load set
 * Three load units on the narrow taps equal one unit on the wide taps, so each carries a third of the 353 mV swing's current.
-xsecondloadfixed s2_narrow s2_base s2 vdd vss vbp vcn vdd vss ota m=3 units=3
-xsecondloadswitched s2_narrow s2_base s2 rng rng_b vbp vcn vdd vss ota m=9 units=9
+xsecondloadfixed s2_narrow s2_base s2 vdd vss vbp vcn vdd vss ota units=3
+xsecondloadswitched s2_narrow s2_base s2 rng rng_b vbp vcn vdd vss ota units=9
 
 * baseline restorer
 * The loop integrates s2 - vb on restore, the first stage's reference, with a time constant near 0.8 ms, so the
