@@ -420,6 +420,7 @@ proc cases::generate {} {
     pulse_file pulse_reversed.dat [reversed_pulses] 25e-6
     pulse_file pulse_undershoot.dat [undershoot_pulses] 25e-6
     pulse_file enc_pulse.dat [enc_pulses] 5e-6
+    pulse_file enc_pulse_falling.dat [enc_pulses] 5e-6 -1
     pulse_file linearity.dat [linearity_pulses] 30e-6
     noise_file enc_noise.dat
     startup_file startup_crrc2.dat 4.9989e-3
