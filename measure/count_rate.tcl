@@ -86,7 +86,7 @@ proc count_rate::run {} {
 
         # the transistor chain's pulse, for the shift that its area sets
         model::simulate [model::deck chain_pulse chain_$label $range]
-        lassign [model::record chain_$label] times output edge
+        lassign [waveform::record chain_$label] times output edge
         set chain_pulse [waveform::pulse $times $output [lindex $times 0] $edge [lindex $times end]]
         set chain_area [area $times $output $chain_pulse $edge $tpeak]
         lappend figures single_${label}_mv [expr {1e3 * $single}] area_ratio_${label} [expr {$model_area / $chain_area}]

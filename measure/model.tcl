@@ -57,22 +57,6 @@ proc model::simulate {path} {
     }
 }
 
-# out and the charge edge of a pulse run
-proc model::record {run} {
-    lassign [waveform::columns [waveform::run_file $run.dat] {time v(out) v(qstep)}] times output injection
-    waveform::complete $times [waveform::planned_stop [waveform::run_file ${run}_stop.txt]]
-    set edges [waveform::edges $times $injection]
-    if {[llength $edges] != 1} {
-        error "$run.dat holds [llength $edges] charge edges where one was injected"
-    }
-    list $times $output [lindex $edges 0]
-}
-
-proc model::peak {run} {
-    lassign [record $run] times output edge
-    waveform::pulse $times $output [lindex $times 0] $edge [lindex $times end]
-}
-
 # Parameters of the model at the corner from block runs on the transistors, also kept in parameters.txt
 proc model::fit {} {
     variable pole_zero_ratio
@@ -117,8 +101,8 @@ proc model::run {} {
         simulate [deck model_pulse model_rng$range $range 0 \
             [list \$PARAMETERS \n[fit::instance $parameters]]]
         simulate [deck chain_pulse chain_rng$range $range]
-        set model [peak model_rng$range]
-        set chain [peak chain_rng$range]
+        set model [waveform::single_pulse model_rng$range]
+        set chain [waveform::single_pulse chain_rng$range]
         set model_mv [expr {1e3 * [dict get $model amplitude]}]
         set chain_mv [expr {1e3 * [dict get $chain amplitude]}]
         lappend errors error_${label}_pct [fit::error_pct $model_mv $chain_mv]

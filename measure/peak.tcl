@@ -5,14 +5,7 @@ proc measure {arguments} {
         error "usage: tclsh measure/peak.tcl CHARGE"
     }
     set charge [waveform::charges $arguments]
-    lassign [waveform::columns [waveform::run_file peak.dat] {time v(out) v(qstep)}] times output injection
-    set edges [waveform::edges $times $injection]
-    if {[llength $edges] != 1} {
-        error "peak.dat holds [llength $edges] charge edges where one was injected"
-    }
-    waveform::complete $times [waveform::planned_stop [waveform::run_file peak_stop.txt]]
-
-    set pulse [waveform::pulse $times $output [lindex $times 0] [lindex $edges 0] [lindex $times end]]
+    set pulse [waveform::single_pulse peak]
     set label [waveform::label $charge]
     waveform::report [list baseline_mv [expr {1e3 * [dict get $pulse baseline]}] \
         peak_${label}_mv [expr {1e3 * [dict get $pulse amplitude]}] \

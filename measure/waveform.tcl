@@ -223,6 +223,22 @@ proc waveform::pulse {times values from edge to} {
         peaking_time [expr {$peak_time - $edge}]
 }
 
+# out and the charge edge of a one-pulse run
+proc waveform::record {run} {
+    lassign [columns [run_file $run.dat] {time v(out) v(qstep)}] times output injection
+    complete $times [planned_stop [run_file ${run}_stop.txt]]
+    set edges [edges $times $injection]
+    if {[llength $edges] != 1} {
+        error "$run.dat holds [llength $edges] charge edges where one was injected"
+    }
+    list $times $output [lindex $edges 0]
+}
+
+proc waveform::single_pulse {run} {
+    lassign [record $run] times output edge
+    pulse $times $output [lindex $times 0] $edge [lindex $times end]
+}
+
 proc waveform::undershoot {times values pulse to} {
     set start [dict get $pulse peak_time]
     set end [window_end $pulse]

@@ -156,27 +156,27 @@ test startup-two-charges {one charge must be named} -body {
 
 # peak
 
-test peak-known {one analytic pulse of known baseline, peak and peaking time} -body {
+test peak-command-known {one analytic pulse of known baseline, peak and peaking time} -body {
     check [figures [run peak.tcl 4000 {enc_pulse.dat peak.dat model_pulse_stop.txt peak_stop.txt}]] {
         baseline_mv 950 1e-4 peak_4k_mv 30 3e-4 tpeak_4k_ns 500 0.5
     }
 } -result {ok ok ok}
 
-test peak-falling {the same pulse behind a falling injection step} -body {
+test peak-command-falling {the same pulse behind a falling injection step} -body {
     check [figures [run peak.tcl 4000 {enc_pulse_falling.dat peak.dat model_pulse_stop.txt peak_stop.txt}]] {
         baseline_mv 950 1e-4 peak_4k_mv 30 3e-4 tpeak_4k_ns 500 0.5
     }
 } -result {ok ok ok}
 
-test peak-two-edges {a record with two charge edges fails} -body {
+test peak-command-two-edges {a record with two charge edges fails} -body {
     refused [run peak.tcl 40000 {pulse_crrc2.dat peak.dat pulse_stop_25us.txt peak_stop.txt}] {peak: peak.dat holds 2 charge edges*}
 } -result {1 {} 1}
 
-test peak-cut {a record that ends before its planned stop fails} -body {
+test peak-command-cut {a record that ends before its planned stop fails} -body {
     refused [run peak.tcl 4000 {enc_pulse.dat peak.dat pulse_stop_25us.txt peak_stop.txt}] {peak: the record ends at 5 us, before its planned stop at 25 us}
 } -result {1 {} 1}
 
-test peak-missing {a missing peak.dat fails} -body {
+test peak-command-missing {a missing peak.dat fails} -body {
     refused [run peak.tcl 40000 {}] {peak: cannot read *peak.dat}
 } -result {1 {} 1}
 

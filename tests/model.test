@@ -105,24 +105,24 @@ test error-orders {the error is judged against the transistors, whichever is hig
 
 test peak-rising {one analytic pulse of 300 mV peaking 500 ns after its edge} -body {
     folder {model_pulse.dat pulse.dat model_pulse_stop.txt pulse_stop.txt}
-    set pulse [model::peak pulse]
+    set pulse [waveform::single_pulse pulse]
     list [relative [dict get $pulse amplitude] 0.3 1e-4] [near [dict get $pulse peaking_time] 500e-9 0.5e-9]
 } -result {ok ok}
 
 test peak-falling {the same pulse behind a falling injection step} -body {
     folder {model_pulse_falling.dat pulse.dat model_pulse_stop.txt pulse_stop.txt}
-    set pulse [model::peak pulse]
+    set pulse [waveform::single_pulse pulse]
     list [relative [dict get $pulse amplitude] 0.3 1e-4] [near [dict get $pulse peaking_time] 500e-9 0.5e-9]
 } -result {ok ok}
 
 test peak-cut {a pulse record cut inside a row fails} -body {
     folder {model_pulse_cut.dat pulse.dat model_pulse_stop.txt pulse_stop.txt}
-    list [catch {model::peak pulse} message] [string match {*ends inside a row} $message]
+    list [catch {waveform::single_pulse pulse} message] [string match {*ends inside a row} $message]
 } -result {1 1}
 
 test peak-two-edges {a record with two charges fails} -body {
     folder {pulse_crrc2.dat pulse.dat pulse_stop_25us.txt pulse_stop.txt}
-    list [catch {model::peak pulse} message] [string match {*holds 2 charge edges where one was injected} $message]
+    list [catch {waveform::single_pulse pulse} message] [string match {*holds 2 charge edges where one was injected} $message]
 } -result {1 1}
 
 # command
