@@ -1,14 +1,16 @@
 .subckt bias iref va vgf vb vbn vcn vbp vcp vbn_back vcn_back vbp_back rng rng_b rep_out rep_in vdd vss
 
 * reference input, unit for the 2 uA sources
-xreference iref iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Every iref mirror unit is W/L 0.5 on 32 um2. At 2 um2 the reference's offset against the back-end sources set
+* half of the peak's and peaking time's spread under mismatch, since every transconductor's tail follows it.
+xreference iref iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * pmos lines, each source two reference units
-xsource_bp1 bp_gate iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsource_bp2 bp_gate iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsource_bp1 bp_gate iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsource_bp2 bp_gate iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdiode_bp bp_gate bp_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsource_cp1 cp_gate iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsource_cp2 cp_gate iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsource_cp1 cp_gate iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsource_cp2 cp_gate iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdiode_cp cp_gate cp_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * nmos lines
@@ -46,9 +48,9 @@ xbridge_cn vcn start_b cn_filter cn_filter sky130_fd_pr__pfet_01v8_lvt w=1 l=0.3
 * back-end lines
 * The integrator's drains couple into their bias lines, and on the quiet csa lines that charge stayed for
 * seconds and bent the csa's own currents, so the integrator and buffer get their own references and plain filters.
-xsource_back_bp1 back_bp_gate iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsource_back_bp2 back_bp_gate iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdiode_back_bp back_bp_gate back_bp_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsource_back_bp1 back_bp_gate iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsource_back_bp2 back_bp_gate iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdiode_back_bp back_bp_gate back_bp_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.4 l=6 ad=2.15 as=2.15 pd=15.38 ps=15.38 $ 44 um2 for the tails' common offset, W/L 1.23 keeps the tails' 0.59 uA of the former w=2 l=2 diode
 xsource_back_bn back_bn_gate back_bp_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_back_bn back_bn_gate back_bn_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsource_back_cn back_cn_gate back_bp_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -79,13 +81,13 @@ xfilter_va rep_out va vss sky130_fd_pr__res_high_po w=0.35 l=100
 xfilter_cap_va va vdd sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
 
 * isat divider, series reference units, iref / 7 then / 104
-xdivide1 divide1 iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdivide2 divide2 iref divide1 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdivide3 divide3 iref divide2 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdivide4 divide4 iref divide3 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdivide5 divide5 iref divide4 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdivide6 divide6 iref divide5 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdivide7 isat_gate iref divide6 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdivide1 divide1 iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdivide2 divide2 iref divide1 vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdivide3 divide3 iref divide2 vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdivide4 divide4 iref divide3 vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdivide5 divide5 iref divide4 vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdivide6 divide6 iref divide5 vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdivide7 isat_gate iref divide6 vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xisat_diode1 isat_gate isat_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xisat_diode2 isat_gate isat_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xisat_diode3 isat_gate isat_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -117,12 +119,13 @@ xgate_cap vgf va sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
 * vb, the follower's density on a divider tap
 * The tap is a fixed share of vdd, because vb must stay within some 15 mV at the slow corners, where the
-* follower's Vgs leaves 0.3 V of baseline under 0.95 V, and a PTAT drop on poly spreads by 60 %.
+* follower's Vgs leaves 0.3 V of baseline under 0.95 V, and a PTAT drop on poly spreads by 60 %. At 0.197 of
+* vdd the baseline at ss_cold sits 2.5 standard deviations of its mismatch spread above 300 mV.
 xsource_b b_gate bp_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_b b_gate b_gate b_source vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreturn_b b_source bn_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdivider_upper vdd b_source vss sky130_fd_pr__res_high_po w=0.35 l=470
-xdivider_lower b_source vss vss sky130_fd_pr__res_high_po w=0.35 l=104
+xdivider_upper vdd b_source vss sky130_fd_pr__res_high_po w=0.35 l=461
+xdivider_lower b_source vss vss sky130_fd_pr__res_high_po w=0.35 l=113
 xfilter_b b_gate vb vss sky130_fd_pr__res_high_po w=0.35 l=1000
 xfilter_cap_b vb vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 
