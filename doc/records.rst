@@ -1,7 +1,7 @@
 Records of the long runs
 ========================
 
-Six runs are too long for CI and are made by hand with make targets. Each has its own configuration under
+Seven runs are too long for CI and are made by hand with make targets. Each has its own configuration under
 ``runs/``, which ``make test`` does not read, because its list of configurations takes ``signoff/*.toml`` alone.
 Every figure below comes from the schematic, printed by ``signoff`` on the netlists in ``spice/`` of the
 present design, with low-Vt mirrors in the transconductors. The core ``csa`` is its schematic too, because no
@@ -9,16 +9,17 @@ configuration under ``runs/`` gives it a ``[[cell]]`` with a ``layout`` key. The
 exception: its trains drive the Verilog-A model, fitted at each corner from block runs on the same schematics.
 Each run used two cores at most.
 
-========================== ============================== =========================================
-target                     configuration                  what it shows
-========================== ============================== =========================================
-``make crossings``         ``runs/crossings.toml``        block benches and the chain at the crossings of the specification's ranges
-``make sink_current``      ``runs/sink_current.toml``     ``amp`` against ``in`` with the csa's sink current moved by 10 %
-``make range_change``      ``runs/range_change.toml``     recovery of ``out`` after ``rng`` toggles while the chain works
-``make linearity_record``  ``runs/linearity_record.toml`` peak against charge from 1,000 to 80,000 e, and recovery from 400,000 e
-``make noise_record``      ``runs/noise_record.toml``     output noise spectrum, and ENC against the sensor capacitance
-``make count_rate``        ``runs/count_rate.toml``       baseline, pile-up and recovery of the model under Poisson trains of hits
-========================== ============================== =========================================
+============================ ================================= =========================================
+target                       configuration                     what it shows
+============================ ================================= =========================================
+``make crossings``           ``runs/crossings.toml``           block benches and the chain at the crossings of the specification's ranges
+``make crossings_mismatch``  ``runs/crossings_mismatch.toml``  peak and peaking time over 20 mismatch samples at the two crossings where the peaking time's extremes fall
+``make sink_current``        ``runs/sink_current.toml``        ``amp`` against ``in`` with the csa's sink current moved by 10 %
+``make range_change``        ``runs/range_change.toml``        recovery of ``out`` after ``rng`` toggles while the chain works
+``make linearity_record``    ``runs/linearity_record.toml``    peak against charge from 1,000 to 80,000 e, and recovery from 400,000 e
+``make noise_record``        ``runs/noise_record.toml``        output noise spectrum, and ENC against the sensor capacitance
+``make count_rate``          ``runs/count_rate.toml``          baseline, pile-up and recovery of the model under Poisson trains of hits
+============================ ================================= =========================================
 
 Crossings
 ---------
@@ -68,6 +69,57 @@ C / Gm was 2325 and 549 ns there, twice stage 1's, because the stage-2 load unit
 source to drain. The mirrors are now low-Vt devices (design failures, stage-2 load pair near triode), and the
 stage-2 C / Gm at that crossing fell to 1149 and 244 ns. The ``gmc_ac`` bench that prints C / Gm feeds the
 integrator from stand-in bias lines; the chain's pulse bench agrees with it.
+
+Crossings under mismatch
+------------------------
+
+The main configuration holds the peak and peaking-time windows at the mean and three standard deviations of 20
+mismatch samples at ss_cold and ff_hot. The crossings put the peaking time's extremes elsewhere, the earliest 2 us
+peaking time at ``ss_passives_low`` and the latest 0.5 us one at ``ff_passives_high``, so
+``runs/crossings_mismatch.toml`` holds the same four windows at those two crossings. It runs the main
+configuration's ``peak`` bench, one 40,000 electron pulse recorded to the end of its peaking-time window, once
+without mismatch and on 20 fixed-seed samples at each crossing and range. The same seeds serve both crossings and
+both ranges. The four window rows take the mean less and plus three standard deviations of the samples, with the
+standard deviation taken over n - 1. Stretch rows print the figures without mismatch, the mean, the standard
+deviation, and each sample against its window, in ``build/signoff/crossings_mismatch/spec/values.csv``.
+
+The run was ``make crossings_mismatch`` (``signoff run runs/crossings_mismatch.toml -j 2 -v``) on the schematic,
+and took 335 s of wall time and 664 s of CPU time. It ended SIGNOFF FAIL. Each cell gives the 2 us range, then
+the 0.5 us range.
+
+============================================= ==================== ================ =================
+figure                                        limit                ss_passives_low  ff_passives_high
+============================================= ==================== ================ =================
+peak without mismatch (mV)                    printed              277.7, 280.7     309.1, 304.4
+peak, mean of 20 samples (mV)                 printed              273.3, 276.7     305.6, 301.4
+peak, standard deviation (mV)                 printed              11.03, 11.40     14.07, 13.06
+peak, lowest and highest sample (mV)          printed              257.4 to 298.4,  287.0 to 343.7,
+                                                                   259.5 to 303.3   285.5 to 336.3
+peak, mean less three sd (mV)                 at least 240         240.2, 242.5     263.4, 262.2
+peak, mean plus three sd (mV)                 at most 360          306.4, 310.9     347.8, 340.6
+peaking time without mismatch (ns)            printed              1556, 439.2      2209, 576.5
+peaking time, mean of 20 samples (ns)         printed              1583, 446.5      2229, 582.0
+peaking time, standard deviation (ns)         printed              51.69, 15.68     39.25, 12.74
+peaking time, lowest and highest sample (ns)  printed              1460 to 1688,    2142 to 2302,
+                                                                   411.9 to 474.1   554.0 to 601.8
+peaking time, mean less three sd (ns)         at least 1500, 375   1427, 399.4      2111, 543.8
+peaking time, mean plus three sd (ns)         at most 2500, 625    1738, 493.5      2347, 620.2
+baseline, lowest and highest sample (mV)      300 to 600, printed  291.9 to 361.2,  356.8 to 425.9,
+                                                                   292.1 to 361.8   356.9 to 426.3
+============================================= ==================== ================ =================
+
+The 2 us peaking time fails at ``ss_passives_low``, where the mean less three standard deviations is 1427 ns, and
+two of the 20 samples lie below 1500 ns on their own. The other three rows are met, two of them with less than
+1 % to spare: the 0.5 us peaking time at ``ff_passives_high`` reaches 620.2 ns, and the 2 us peak at
+``ss_passives_low`` falls to 240.2 mV. The standard deviation of the peaking time is 3.3 and 3.5 % of the mean at
+``ss_passives_low`` and 1.8 and 2.2 % at ``ff_passives_high``, and that of the peak 4.0 to 4.6 % at both. The
+samples' means lie 0.9 to 1.7 % later and 1.0 to 1.6 % lower than the run without mismatch. That is 1.0 to 2.3
+standard errors of a 20-sample mean, but the shared seeds tie the eight shifts together, so this run does not
+tell whether they belong to the design or to the draw.
+
+Three of the 20 samples put the baseline below 300 mV at ``ss_passives_low`` on both ranges. The main
+configuration holds its baseline window on every sample at tt, ss_cold and ff_hot, so no CI row covers this
+crossing.
 
 Sink current
 ------------

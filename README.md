@@ -136,6 +136,7 @@ clone took 11.4 minutes of wall time on 8 cores and 69 minutes of CPU time.
 Runs too long for CI have their own configurations under `runs/` and are recorded in `doc/records.rst`:
 
     make crossings
+    make crossings_mismatch
     make sink_current
     make range_change
     make linearity_record
