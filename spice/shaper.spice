@@ -15,17 +15,17 @@ xload2 sh_amp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=8 ad=1.74 as=1.74 pd
 * feedback capacitor, 0.33 pF, so that N Q / Cs is about 155 mV ahead of the integrator's noise
 xfeedback_cap sh_in sh_fb sky130_fd_pr__cap_mim_m3_1 w=12.82 l=12.82
 
-* feedback resistor, 2.5 Mohm in four narrow pieces so that its capacitance lies along it
-xresistor1 sh_in resistor1 vss sky130_fd_pr__res_high_po w=0.35 l=672
-xresistor2 resistor1 resistor2 vss sky130_fd_pr__res_high_po w=0.35 l=672
-xresistor3 resistor2 resistor3 vss sky130_fd_pr__res_high_po w=0.35 l=672
-xresistor4 resistor3 sh_fb vss sky130_fd_pr__res_high_po w=0.35 l=672
+* feedback resistor, 2.6 Mohm in four narrow pieces so that its capacitance lies along it
+xresistor1 sh_in resistor1 vss sky130_fd_pr__res_high_po w=0.35 l=706
+xresistor2 resistor1 resistor2 vss sky130_fd_pr__res_high_po w=0.35 l=706
+xresistor3 resistor2 resistor3 vss sky130_fd_pr__res_high_po w=0.35 l=706
+xresistor4 resistor3 sh_fb vss sky130_fd_pr__res_high_po w=0.35 l=706
 
 * parallel section, 0.7 Mohm with its switch
-* Rs Cs on the 0.5 us range is a fifth below a quarter of the 2 us range's, because the csa rises more
-* slowly there and the chain's peaking time would otherwise sit late in its window.
-xparallel1 sh_in parallel1 vss sky130_fd_pr__res_high_po w=0.35 l=380
-xparallel2 parallel1 parallel vss sky130_fd_pr__res_high_po w=0.35 l=380
+* Rs Cs on the 0.5 us range is about a sixth below a quarter of the 2 us range's, because the csa rises more
+* slowly there and the 2 us range alone carries the integrator's range capacitors.
+xparallel1 sh_in parallel1 vss sky130_fd_pr__res_high_po w=0.35 l=375
+xparallel2 parallel1 parallel vss sky130_fd_pr__res_high_po w=0.35 l=375
 
 * The switch sits at the output end, low-vt for under 8 kohm at ss_cold. Its open end is left on the section,
 * because holding it at va would add the section's noise on the 2 us range.
