@@ -6,7 +6,7 @@ COUNT_RATE_DIR := build/signoff/count_rate/spec/count_rate/tt
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all plotter pulse layout model picture corners area test unit signoff crossings sink_current range_change linearity_record noise_record count_rate runs clean
+.PHONY: all plotter pulse layout model picture corners area test unit signoff crossings sink_current input_offset range_change linearity_record noise_record count_rate runs clean
 
 all: pulse
 
@@ -53,13 +53,16 @@ signoff: layout model
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # runs too long for CI, each with its own configuration under runs/
-runs: crossings sink_current range_change linearity_record noise_record count_rate
+runs: crossings sink_current input_offset range_change linearity_record noise_record count_rate
 
 crossings:
 	$(SIGNOFF) run runs/crossings.toml -j 2 -v
 
 sink_current:
 	$(SIGNOFF) run runs/sink_current.toml -j 2 -v
+
+input_offset:
+	$(SIGNOFF) run runs/input_offset.toml -j 2 -v
 
 range_change:
 	$(SIGNOFF) run runs/range_change.toml -j 2 -v

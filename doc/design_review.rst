@@ -42,14 +42,17 @@ signoff/hunshape.toml` unless another is named.
        joins each pair.
      - ``csa_loop`` and ``shaper_loop`` insert a Tian probe there (rows ``csa_phase_margin`` and
        ``shaper_phase_margin``); the pulse bench runs the joined chain.
-   * - Mf's saturation current is set against ``va`` and not against ``in``, so an input offset of 18 mV
-       uses up its margin over the leakage.
+   * - Mf's saturation current is set against ``va`` and not against ``in``, so an input offset uses up its
+       margin over the leakage. With ``in`` above ``va`` that margin is 24.1 mV at ss_cold and 39.6 mV at
+       ss_hot (``make input_offset``), where the first plan's Isat of 200 pA gave 18 mV.
      - serious
      - ``va`` comes from one unit of the CSA's sixteen input units connected in unity gain, on the same bias
-       lines, and Isat is 300 pA.
+       lines, and Isat is 300 pA (279 pA at ss_cold and 343 pA at ss_hot in that run). Past the margin Mf
+       saturates and the DC point holds.
      - The pulse bench prints ``inva_mv`` (V(in) less V(va)), -0.13 mV at tt. The run with the CSA sink
        current moved by 10 % either way (``make sink_current``) keeps ``amp`` within 14.6 mV of ``in`` at
-       ss_cold and ff_hot.
+       ss_cold and ff_hot. ``make input_offset`` forces the offset at the replica's gate and holds the margin
+       to at least three standard deviations of the measured offset, 22.5 mV (records of the long runs).
    * - The count rate is limited by Isat less the leakage.
      - minor
      - Held only in part. The ``model`` bench's leakage sweep shows Mf conducting as a diode whose current rises

@@ -1,7 +1,7 @@
 Records of the long runs
 ========================
 
-Six runs are too long for CI and are made by hand with make targets. Each has its own configuration under
+Seven runs are too long for CI and are made by hand with make targets. Each has its own configuration under
 ``runs/``, which ``make test`` does not read, because its list of configurations takes ``signoff/*.toml`` alone.
 Every figure below comes from the schematic, printed by ``signoff`` on the netlists in ``spice/`` of the
 present design, with low-Vt mirrors in the transconductors. The core ``csa`` is its schematic too, because no
@@ -14,6 +14,7 @@ target                     configuration                  what it shows
 ========================== ============================== =========================================
 ``make crossings``         ``runs/crossings.toml``        block benches and the chain at the crossings of the specification's ranges
 ``make sink_current``      ``runs/sink_current.toml``     ``amp`` against ``in`` with the csa's sink current moved by 10 %
+``make input_offset``      ``runs/input_offset.toml``     the offset between ``in`` and ``va`` that uses up Mf's margin over the leakage
 ``make range_change``      ``runs/range_change.toml``     recovery of ``out`` after ``rng`` toggles while the chain works
 ``make linearity_record``  ``runs/linearity_record.toml`` peak against charge from 1,000 to 80,000 e, and recovery from 400,000 e
 ``make noise_record``      ``runs/noise_record.toml``     output noise spectrum, and ENC against the sensor capacitance
@@ -84,9 +85,60 @@ V(in) less V(va), sink 10 % low            printed    11.6 mV          15.6 mV
 V(in) less V(va), sink 10 % high           printed    -11.0 mV         -14.8 mV
 ========================================== ========== ================ ================
 
-Both ranges gave the same figures to 0.01 mV. The input offset stays inside the 18 mV at which Mf's margin
-over the leakage is used up.
+Both ranges gave the same figures to 0.01 mV. Only an offset with ``in`` above ``va`` draws on Mf's margin over
+the leakage. With the sink 10 % low, ``in`` stood 11.6 mV above ``va`` at ss_cold, inside the 24.1 mV margin that
+``make input_offset`` finds at that corner (input offset, below). The margin was not run at ff_hot, where the
+offset was 15.6 mV. At ss_hot, the other corner at 70 C, it is 39.6 mV.
 
+Input offset
+------------
+
+``bench/input_offset.spice`` forces an offset between ``in`` and ``va`` with 100 pA of leakage flowing into
+``in``. The offset comes from a DC source in series with the gate of the bias cell's replica, between its
+``rep_out`` and ``rep_in`` pins. Under mismatch the replica's one unit faces the csa's sixteen, so its offset
+carries nearly all of the spread of V(in) less V(va). A source at its gate moves ``va``, ``vgf`` and every
+block's reference as such an offset does, while ``in`` and the shaper's input stay at their own levels. A
+source on ``vgf`` alone would give Mf and Mpz the same offset but leave the integrator's reference and the range
+ties on the old ``va``, and one on the csa's ``va`` pin would reach only the range ties.
+
+A DC sweep steps the source from -30 to 120 mV in steps of 2.5 mV, about 4 standard deviations of the
+measured offset below ``va`` and 16 above it. ``amp`` is Mf's source and ``in`` its drain, so in weak
+inversion the share of an offset step that ``amp`` follows is Mf's reverse current over its forward current.
+That share falls through one half where the reverse current, Isat exp(-(V(in) - V(va)) / UT), equals the
+leakage, and the offset there is the margin. The deck also reads Isat as the current of one of the four gate
+diodes that make ``vgf``, and prints UT ln(Isat / 100 pA), the margin that this law predicts. Every step of
+the sweep converged only through gmin stepping, which sets the run's length.
+
+The run was ``make input_offset`` (``signoff run runs/input_offset.toml -j 2 -v``) at ss_cold and ss_hot on
+both ranges, on the schematic. It took 688 s of wall time and ended SIGNOFF PASS. Both ranges gave the same
+figures to 0.001 mV.
+
+========================================================= ============= ======== ========
+figure                                                    limit         ss_cold  ss_hot
+========================================================= ============= ======== ========
+margin, V(in) less V(va) at a reverse current of 100 pA   at least 22.5 24.1 mV  39.6 mV
+UT ln(Isat / 100 pA)                                      printed       24.1 mV  36.5 mV
+Isat, one gate diode of ``vgf``                           printed       278.9 pA 343.1 pA
+Mf's current with no forced offset                        printed       99.1 pA  98.1 pA
+V(amp) less V(in), no forced offset                       printed       -9.2 mV  -9.0 mV
+V(amp) less V(in), ``in`` 22.5 mV below ``va``            printed       -4.3 mV  -4.9 mV
+V(amp) less V(in), ``in`` 22.5 mV above ``va``            printed       -18.0 mV -16.0 mV
+V(amp) less V(va), ``in`` 119.9 and 119.8 mV above ``va`` printed       22.3 mV  35.3 mV
+========================================================= ============= ======== ========
+
+The DC point held at every step at both corners. With ``in`` below ``va``, ``amp`` follows ``in`` and Mf carries
+the leakage with a few millivolts across it. With ``in`` above ``va``, ``amp`` follows less and less of the
+offset, and past the margin the rest of it stands across Mf, which then carries the leakage in saturation. At the
+top of the sweep ``amp`` stood 22.3 and 35.3 mV above ``va``, near UT ln(Isat / 100 pA). Using up the margin
+therefore saturates Mf and does not send ``amp`` to its floor. What a saturated Mf does to the csa's decay and to
+the pole-zero cancellation was not run.
+
+Against three standard deviations of the measured offset, 22.5 mV at 7.5 mV each, the margin is 1.07 times that at
+ss_cold, 1.6 mV to spare, and 1.76 times at ss_hot, that is 3.2 and 5.3 standard deviations. The margin lies
+within 0.1 mV of UT ln(Isat / 100 pA) at ss_cold and 9 % above it at ss_hot. The plan's n UT ln 3, 31 to 39 mV
+from 0 to 70 C, holds at 70 C and overstates 0 C, for two reasons. The offset moves Mf's source and drain against
+its gate, so the factor is near UT and not n UT, and Isat at ss_cold is 279 pA and not 300 pA. The 18 mV that
+these records gave before was the first plan's figure for an Isat of 200 pA.
 
 Range change
 ------------
