@@ -131,6 +131,64 @@ signoff/hunshape.toml` unless another is named.
        count, which every kit device inside carries as its own ``m`` and ``mult``, so the set keeps its
        current and the kit's mismatch sees its whole area. No instance of a project cell takes ``m``.
      - ``.ci/run`` on a clean clone.
+   * - Mismatch at the extreme corners takes the windows past their limits at three standard deviations of 20
+       samples: the 0.5 us peak to 232 mV and its peaking time to 632 ns at ss_cold, the 2 us peaking time to
+       1500 ns at ff_hot.
+     - margin standard
+     - The budget below found the back-end current reference setting nine tenths of the spread. Every
+       ``iref`` mirror unit is now W/L 0.5 on 32 um2 and the diode of ``vbp_back`` 44 um2, which cuts the
+       standard deviation of the peak from 3.4 % to 1.3 % and of the peaking time from 3.3 % to 1.0 % at
+       ss_cold. The 2 us range is then centred 5 % later at the same gain (changes below).
+     - Project rows ``peak_amplitude_3sigma_2us``, ``peak_amplitude_3sigma_0p5us``,
+       ``peaking_time_3sigma_2us`` and ``peaking_time_3sigma_0p5us`` on the short ``peak`` bench at ss_cold and
+       ff_hot.
+   * - The baseline leaves 0.3 to 0.6 V on two of 20 samples at ss_cold (lowest 293 mV), where ``va`` and the
+       supply are lowest.
+     - margin standard
+     - The ``vb`` tap is 0.197 of ``vdd`` instead of 0.181, which lifts the baseline by 25 mV at 1.62 V and
+       31 mV at 1.98 V. The baseline restorer's input pair sets most of the spread (below). A pair of four
+       times the area cut it by a quarter, but its gate capacitance on the narrow tap raised the 0.5 us peak by
+       5 %, so it was not kept.
+     - Project rows ``baseline_window_mismatch`` (tt) and ``baseline_window_extremes`` (ss_cold and ff_hot,
+       both ranges), every sample.
+   * - The mismatch standard missed the crossings, where the peaking time's extremes fall (about 1446 ns on
+       the 2 us range at ss_passives_low and 634 ns on the 0.5 us range at ff_passives_high at three sigma).
+     - margin standard
+     - The same cut of the spread and the 2 us range's new centre.
+     - ``make crossings_mismatch``, 20 samples at both crossings (records of the long runs).
+
+Mismatch budget
+---------------
+
+The spread under mismatch was traced by running the ``peak`` bench's decks at ss_cold on the 0.5 us range,
+20 fixed seeds, with the kit's mismatch left on in one group of devices and switched off in all others by
+raising their ``mult``. These were design-time runs on the design before the fix and are not part of any make
+target. Each figure is the standard deviation over the 20 samples with that group alone.
+
+=============================================== ============= ==================== =============
+group                                           peak (mV)     peaking time (ns)    baseline (mV)
+=============================================== ============= ==================== =============
+all devices (``signoff sim`` with mismatch)     8.86          19.0                 22.3
+``bias``: ``iref`` reference device             6.95          16.4                 0.2
+``bias``: ``vbp_back`` sources and diode        5.73          11.5                 2.0
+``bias``: ``vb`` replica and divider            0.27          3.4                  8.6
+``bias``: other lines, replica, Isat            0.49          1.3                  1.8
+``integrator``: restorer and capacitors         0.79          0.5                  21.6
+``ota`` tails                                   1.51          0.8                  0.0
+``ota`` pairs and mirrors                       0.56          0.7                  0.2
+``attenuator``                                  0.44          0.5                  4.2
+``shaper``                                      1.03          0.2                  0.2
+``csa`` (extracted)                             0.70          1.3                  0.0
+``buffer``                                      0.03          0.0                  1.7
+=============================================== ============= ==================== =============
+
+Every transconductor's tail mirrors ``vbp_back``, so an offset of the 2 um2 reference device against the
+back-end sources, or of the 4 um2 diode against the tails, moves every Gm of the integrator together. C / Gm
+and with it two thirds of the peaking time follow, and the peak follows the ratio of Rs Cs to C / Gm. The
+ratios that set the gain (input units against load units, Cpz against Cf) are counts of equal units and
+hardly move. After the fix the same signoff run gives 3.4 mV and 5.6 ns at ss_cold on the 0.5 us range, and
+10.7 ns on the 2 us range at ff_hot, where it was 38.2 ns. The baseline's spread is left at 23 mV and covered
+by the higher tap.
 
 Changes to the plan
 -------------------
@@ -161,3 +219,14 @@ The design departs from the plan where simulation showed it wrong.
   and the PMOS degeneration is half the NMOS one, for the stage-2 swing at 1.62 V.
 * Cpz is 8 (1 + 3) units of the Cf unit, so the pole-zero ratio N is a count of equal MIM units in one
   array.
+* The plan cuts the spread of the peaking time by a smaller share of it in Rs Cs. For CR-RC2 the peaking
+  time follows Rs Cs to the power 0.333 at equal time constants and still 0.317 with Rs Cs at half of C / Gm,
+  where the peak has fallen by 40 %, so that share cannot be cut at a price the gain can pay. The spread was
+  cut at its mismatch source instead, and the 2 us range is centred by moving Rs Cs and C / Gm together.
+* The 2 us range carries 5 % more integrating capacitance, switched in by ``rng_b``, and Rs is 5 % longer
+  (2.6 Mohm), with the parallel section shortened so that the 0.5 us range keeps its time constant. The
+  2 us peaking time moves 5 % later at the same gain, which leaves about the same margin at both ends of its
+  window under mismatch and at the crossings.
+* Mf's margin over the leakage for an offset of ``in`` above ``va`` is about UT ln(Isat / 100 pA), not
+  n UT ln 3, because the offset moves Mf's source and drain and not its gate, and Isat is 279 pA at ss_cold.
+  It is 24.1 mV at ss_cold, a little above three standard deviations of the offset.

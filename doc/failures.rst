@@ -46,6 +46,21 @@ Undershoot of 23 % in the chain
 Integrator
 ----------
 
+Peak and peaking time spread by the back-end reference
+   At three standard deviations of 20 mismatch samples the 0.5 us peak fell to 232 mV and its peaking time
+   rose to 632 ns at ss_cold, and the 2 us peaking time fell to 1500 ns at ff_hot. The iref reference device
+   (2 um2) and the diode of ``vbp_back`` (4 um2) moved every transconductor's tail together, which set nine
+   tenths of the spread of C / Gm and of the peak. The iref mirror units are now 32 um2 and the diode 44 um2,
+   its width chosen so that the tails keep 0.59 uA. A square diode of W/L 1 at L=6 gave the tails 14 % more
+   current than the L=2 diode, and the buffer and attenuator sinks followed, for 24 uA more supply current.
+
+Output baseline under 300 mV at ss_cold
+   Two of 20 mismatch samples put the baseline at 293 and 297 mV at ss_cold, where it rests 25 mV above the
+   window's floor with a spread of 22 mV. The restorer's input pair sets most of that spread. A pair of four
+   times the area cut it to 17 mV, but its gate capacitance loaded the attenuator's narrow tap, which the
+   stage-2 load units share, and raised the 0.5 us peak by 5 %. The pair kept its size, and the ``vb`` tap was
+   raised to 0.197 of the supply, which lifts the baseline by 25 mV at 1.62 V.
+
 Identical units against the 30 % rule
    The stage-2 load set carries 0.73 uA at 40,000 electrons, which would need 40 identical units. The load set is
    3 + 9 units on the narrow attenuator taps, a third of the wide ones, so no unit carries more than 0.25 uA.
