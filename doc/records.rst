@@ -39,30 +39,33 @@ corner                process vdd    temp   res and cap  reason
 ``ff_passives_high``  ff      1.98 V 70 C   high         fast devices with ``va`` and the shaper's output at their highest meet the longest RC time constants, the poly's temperature coefficient adding to its high corner
 ===================== ======= ====== ====== ============ ===============================================
 
-The run was ``make crossings``, that is ``signoff run runs/crossings.toml -j 2 -v``, and took 171 s of wall
-time. It ended SIGNOFF PASS, with every binding row met at every crossing. The csa loop was run with the 1 pF
-sensor, which gives it the largest feedback factor. Each cell gives the 2 us range, then the 0.5 us range.
+The run was ``make crossings``, that is ``signoff run runs/crossings.toml -j 2 -v``, on the present design and
+took 314 s of wall time. It ended SIGNOFF PASS, with every binding row met at every crossing. The csa loop was run
+with the 1 pF sensor, which gives it the largest feedback factor. Each cell gives the 2 us range, then the 0.5 us
+range.
 
 =============================== ======================== =============== ================= =============== =====================
 figure                          limit                    ss_cold         ff_hot_low_supply ss_passives_low ff_passives_high
 =============================== ======================== =============== ================= =============== =====================
-peak, 40,000 e (mV)             240 to 360               269.6, 269.0    303.5, 302.8      277.7, 280.7    309.1, 304.4
-peaking time (ns)               1500 to 2500, 375 to 625 2109, 560.3     1635, 457.3       1556, 439.2     2209, 576.5
-undershoot, 40,000 e (%)        at most 3                0.18, 0.02      0.28, 0.00        0.15, 0.01      0.35, 0.01
-undershoot, 4,000 e (%)         at most 3                0.18, 0.11      0.25, 0.18        0.14, 0.07      0.34, 0.35
-csa phase margin, 1 pF (deg)    at least 55              74.2, 112.1     88.5, 108.1       79.9, 108.2     83.8, 110.8
-shaper phase margin (deg)       at least 55              133.7, 113.0    125.2, 104.7      124.4, 109.4    130.5, 106.9
-replica phase margin (deg)      at least 55              95.5, 95.5      97.2, 97.2        97.4, 97.4      95.3, 95.3
-4,000 to 40,000 e gain ratio    printed                  1.003, 1.001    1.031, 1.017      1.004, 1.000    1.019, 1.012
-vdd less the top of ``s2`` (mV) printed                  321.8, 322.5    358.8, 359.5      312.6, 309.0    639.7, 645.1
-stage 1 C / Gm (ns)             printed                  949.4, 194.7    793.3, 159.3      764.7, 156.7    939.4, 180.9
-stage 2 C / Gm (ns)             printed                  952.5, 200.3    819.7, 171.8      770.6, 161.7    1149, 244.4
-shaper Rs Cs (ns)               printed                  1049, 227.9     687.1, 149.8      611.1, 134.4    1181, 255.1
+peak, 40,000 e (mV)             240 to 360               270.9, 270.5    301.8, 301.5      279.9, 282.8    303.3, 299.7
+peaking time (ns)               1500 to 2500, 375 to 625 2186, 555.5     1680, 450.9       1609, 435.2     2284, 570.1
+undershoot, 40,000 e (%)        at most 3                0.19, 0.02      0.29, 0.00        0.16, 0.01      0.35, 0.00
+undershoot, 4,000 e (%)         at most 3                0.19, 0.11      0.26, 0.17        0.15, 0.07      0.34, 0.33
+csa phase margin, 1 pF (deg)    at least 55              74.1, 112.1     88.4, 108.0       79.8, 108.2     83.6, 110.7
+shaper phase margin (deg)       at least 55              133.6, 113.1    125.1, 104.8      124.3, 109.5    130.5, 106.9
+replica phase margin (deg)      at least 55              95.5, 95.5      97.3, 97.3        97.4, 97.4      95.3, 95.4
+4,000 to 40,000 e gain ratio    printed                  1.007, 1.006    1.029, 1.016      1.008, 1.005    1.011, 1.003
+vdd less the top of ``s2`` (mV) printed                  292.7, 293.1    334.8, 335.1      282.2, 278.9    614.4, 618.5
+stage 1 C / Gm (ns)             printed                  999.2, 194.8    834.1, 159.3      803.9, 156.8    989.2, 180.9
+stage 2 C / Gm (ns)             printed                  1002, 200.4     860.7, 171.9      809.1, 161.8    1209, 244.5
+shaper Rs Cs (ns)               printed                  1099, 227.2     720.2, 149.5      640.5, 134.1    1237, 254.4
 =============================== ======================== =============== ================= =============== =====================
 
-V(in) less V(va) stayed within 0.17 mV of zero at every crossing. The least margin is the 2 us peaking time of
-1556 ns at ``ss_passives_low``, 3.7 % above its limit. The csa's 74.2 degrees at ``ss_cold`` is the
-schematic's; the main configuration's extracted core keeps 81.4 degrees there.
+V(in) less V(va) stayed within 0.18 mV of zero at every crossing. The least margin is the 2 us peaking time of
+1609 ns at ``ss_passives_low``, 7.3 % above its limit, where the design before the 2 us range was centred later
+gave 1556 ns. The csa's 74.1 degrees at ``ss_cold`` is the schematic's; the main configuration's extracted core
+keeps more there. The 2 us range's C / Gm now includes its switched range capacitors, and the higher ``vb`` tap
+leaves ``s2`` about 30 mV less headroom under the supply than before.
 
 The crossing of fast devices with high passives first failed three rows, with the previous mirrors of
 standard-Vt devices: 389.0 and 376.5 mV of peak, and 636.2 ns of peaking time on the 0.5 us range. Stage 2's
@@ -85,42 +88,34 @@ standard deviation taken over n - 1. Stretch rows print the figures without mism
 deviation, and each sample against its window, in ``build/signoff/crossings_mismatch/spec/values.csv``.
 
 The run was ``make crossings_mismatch`` (``signoff run runs/crossings_mismatch.toml -j 2 -v``) on the schematic,
-and took 335 s of wall time and 664 s of CPU time. It ended SIGNOFF FAIL. Each cell gives the 2 us range, then
-the 0.5 us range.
+after the back-end reference's mismatch was cut and the 2 us range centred later. It took 361 s of wall time and
+709 s of CPU time and ended SIGNOFF PASS. Each cell gives the 2 us range, then the 0.5 us range.
 
 ============================================= ==================== ================ =================
 figure                                        limit                ss_passives_low  ff_passives_high
 ============================================= ==================== ================ =================
-peak without mismatch (mV)                    printed              277.7, 280.7     309.1, 304.4
-peak, mean of 20 samples (mV)                 printed              273.3, 276.7     305.6, 301.4
-peak, standard deviation (mV)                 printed              11.03, 11.40     14.07, 13.06
-peak, lowest and highest sample (mV)          printed              257.4 to 298.4,  287.0 to 343.7,
-                                                                   259.5 to 303.3   285.5 to 336.3
-peak, mean less three sd (mV)                 at least 240         240.2, 242.5     263.4, 262.2
-peak, mean plus three sd (mV)                 at most 360          306.4, 310.9     347.8, 340.6
-peaking time without mismatch (ns)            printed              1556, 439.2      2209, 576.5
-peaking time, mean of 20 samples (ns)         printed              1583, 446.5      2229, 582.0
-peaking time, standard deviation (ns)         printed              51.69, 15.68     39.25, 12.74
-peaking time, lowest and highest sample (ns)  printed              1460 to 1688,    2142 to 2302,
-                                                                   411.9 to 474.1   554.0 to 601.8
-peaking time, mean less three sd (ns)         at least 1500, 375   1427, 399.4      2111, 543.8
-peaking time, mean plus three sd (ns)         at most 2500, 625    1738, 493.5      2347, 620.2
-baseline, lowest and highest sample (mV)      300 to 600, printed  291.9 to 361.2,  356.8 to 425.9,
-                                                                   292.1 to 361.8   356.9 to 426.3
+peak without mismatch (mV)                    printed              279.9, 282.8     303.3, 299.7
+peak, mean of 20 samples (mV)                 printed              278.4, 281.9     302.8, 299.8
+peak, standard deviation (mV)                 printed              4.36, 4.00       4.33, 3.39
+peak, lowest and highest sample (mV)          printed              269.0 to 286.0,  292.4 to 311.3,
+                                                                   274.2 to 288.5   292.2 to 305.6
+peak, mean less three sd (mV)                 at least 240         265.3, 269.9     289.8, 289.6
+peak, mean plus three sd (mV)                 at most 360          291.5, 293.9     315.8, 309.9
+peaking time without mismatch (ns)            printed              1609, 435.2      2284, 570.1
+peaking time, mean of 20 samples (ns)         printed              1617, 437.2      2291, 571.7
+peaking time, standard deviation (ns)         printed              13.14, 4.91      12.63, 4.19
+peaking time, lowest and highest sample (ns)  printed              1578 to 1644,    2262 to 2315,
+                                                                   427.7 to 445.7   564.3 to 579.2
+peaking time, mean less three sd (ns)         at least 1500, 375   1578, 422.5      2253, 559.1
+peaking time, mean plus three sd (ns)         at most 2500, 625    1657, 452.0      2329, 584.2
+baseline, lowest and highest sample (mV)      300 to 600, printed  314.2 to 383.7,  382.8 to 454.0,
+                                                                   314.3 to 384.2   382.9 to 453.7
 ============================================= ==================== ================ =================
 
-The 2 us peaking time fails at ``ss_passives_low``, where the mean less three standard deviations is 1427 ns, and
-two of the 20 samples lie below 1500 ns on their own. The other three rows are met, two of them with less than
-1 % to spare: the 0.5 us peaking time at ``ff_passives_high`` reaches 620.2 ns, and the 2 us peak at
-``ss_passives_low`` falls to 240.2 mV. The standard deviation of the peaking time is 3.3 and 3.5 % of the mean at
-``ss_passives_low`` and 1.8 and 2.2 % at ``ff_passives_high``, and that of the peak 4.0 to 4.6 % at both. The
-samples' means lie 0.9 to 1.7 % later and 1.0 to 1.6 % lower than the run without mismatch. That is 1.0 to 2.3
-standard errors of a 20-sample mean, but the shared seeds tie the eight shifts together, so this run does not
-tell whether they belong to the design or to the draw.
-
-Three of the 20 samples put the baseline below 300 mV at ``ss_passives_low`` on both ranges. The main
-configuration holds its baseline window on every sample at tt, ss_cold and ff_hot, so no CI row covers this
-crossing.
+Every row is met. The least margins are 5.2 % under the 2 us window at ``ss_passives_low`` (1578 ns) and 6.5 %
+under the top of the 0.5 us window at ``ff_passives_high`` (584.2 ns). The standard deviation of the peaking
+time is 0.6 to 1.1 % of the mean and that of the peak 1.1 to 1.6 %, against 2.2 to 3.5 % and 4.0 to 4.6 % on
+the design before the fix. Every sample's baseline lies inside 300 to 600 mV.
 
 Sink current
 ------------

@@ -113,7 +113,7 @@ test pulse-no-folder {without SIGNOFF_DIR nothing is read} -body {
 # startup
 
 proc startup {record stop {charges 40000}} {
-    run startup.tcl $charges [list $record startup.dat $stop startup_stop.txt]
+    run peak.tcl [list startup {*}$charges] [list $record startup.dat $stop startup_stop.txt]
 }
 
 test startup-names {the start-up figures and their order} -body {
@@ -143,11 +143,11 @@ test startup-cut {a record that ends before its planned stop fails} -body {
 } -result {1 {} 1}
 
 test startup-missing-stop {a record without its planned stop fails} -body {
-    refused [run startup.tcl 40000 {startup_crrc2.dat startup.dat}] {startup: cannot read *startup_stop.txt}
+    refused [run peak.tcl {startup 40000} {startup_crrc2.dat startup.dat}] {startup: cannot read *startup_stop.txt}
 } -result {1 {} 1}
 
 test startup-missing {a missing startup.dat fails} -body {
-    refused [run startup.tcl 40000 {startup_stop_40us.txt startup_stop.txt}] {startup: cannot read *startup.dat}
+    refused [run peak.tcl {startup 40000} {startup_stop_40us.txt startup_stop.txt}] {startup: cannot read *startup.dat}
 } -result {1 {} 1}
 
 test startup-two-charges {one charge must be named} -body {
@@ -157,27 +157,27 @@ test startup-two-charges {one charge must be named} -body {
 # peak
 
 test peak-command-known {one analytic pulse of known baseline, peak and peaking time} -body {
-    check [figures [run peak.tcl 4000 {enc_pulse.dat peak.dat model_pulse_stop.txt peak_stop.txt}]] {
+    check [figures [run peak.tcl {peak 4000} {enc_pulse.dat peak.dat model_pulse_stop.txt peak_stop.txt}]] {
         baseline_mv 950 1e-4 peak_4k_mv 30 3e-4 tpeak_4k_ns 500 0.5
     }
 } -result {ok ok ok}
 
 test peak-command-falling {the same pulse behind a falling injection step} -body {
-    check [figures [run peak.tcl 4000 {enc_pulse_falling.dat peak.dat model_pulse_stop.txt peak_stop.txt}]] {
+    check [figures [run peak.tcl {peak 4000} {enc_pulse_falling.dat peak.dat model_pulse_stop.txt peak_stop.txt}]] {
         baseline_mv 950 1e-4 peak_4k_mv 30 3e-4 tpeak_4k_ns 500 0.5
     }
 } -result {ok ok ok}
 
 test peak-command-two-edges {a record with two charge edges fails} -body {
-    refused [run peak.tcl 40000 {pulse_crrc2.dat peak.dat pulse_stop_25us.txt peak_stop.txt}] {peak: peak.dat holds 2 charge edges*}
+    refused [run peak.tcl {peak 40000} {pulse_crrc2.dat peak.dat pulse_stop_25us.txt peak_stop.txt}] {peak: peak.dat holds 2 charge edges*}
 } -result {1 {} 1}
 
 test peak-command-cut {a record that ends before its planned stop fails} -body {
-    refused [run peak.tcl 4000 {enc_pulse.dat peak.dat pulse_stop_25us.txt peak_stop.txt}] {peak: the record ends at 5 us, before its planned stop at 25 us}
+    refused [run peak.tcl {peak 4000} {enc_pulse.dat peak.dat pulse_stop_25us.txt peak_stop.txt}] {peak: the record ends at 5 us, before its planned stop at 25 us}
 } -result {1 {} 1}
 
 test peak-command-missing {a missing peak.dat fails} -body {
-    refused [run peak.tcl 40000 {}] {peak: cannot read *peak.dat}
+    refused [run peak.tcl {peak 40000} {}] {peak: cannot read *peak.dat}
 } -result {1 {} 1}
 
 # enc

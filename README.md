@@ -149,7 +149,7 @@ Runs too long for CI have their own configurations under `runs/` and are recorde
 | folder | contents |
 |---|---|
 | `spice/` | one subcircuit a block: `bias`, `csa`, `shaper`, `ota`, `attenuator`, `integrator`, `buffer`, and the top cell `hunshape` |
-| `bench/` | ngspice testbenches: `pulse`, `enc`, `power`, `startup`, `linearity`, the loop benches `csa_loop`, `shaper_loop`, `integrator_loop`, `bias_loop`, `restorer_loop`, the block benches `ota_dc`, `gmc_ac`, `shaper_ac`, and `sink_current`, `input_offset`, `range_change` and `linearity_record` for the long runs, and under `bench/model/` the block runs that fit the model, its pulse bench and its pulse-train bench |
+| `bench/` | ngspice testbenches: `pulse`, `peak` (one pulse to the end of its peaking-time window, for the mismatch rows), `enc`, `power`, `startup`, `linearity`, the loop benches `csa_loop`, `shaper_loop`, `integrator_loop`, `bias_loop`, `restorer_loop`, the block benches `ota_dc`, `gmc_ac`, `shaper_ac`, and `sink_current`, `input_offset`, `range_change` and `linearity_record` for the long runs, and under `bench/model/` the block runs that fit the model, its pulse bench and its pulse-train bench |
 | `measure/` | Tcl measurement of peak, baseline, peaking time, undershoot, gain ratio, ENC, linearity, recovery, noise spectra and the poly resistors' noise shares from the files the benches write, the model's fit and the pulse-train figures |
 | `model/` | the Verilog-A model, compiled by `make model`, described in `doc/model.rst` |
 | `layout/` | the Magic script of the core, the script of its picture and the device-area sum (`make area`) |
