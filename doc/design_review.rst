@@ -43,11 +43,11 @@ signoff/hunshape.toml` unless another is named.
      - ``csa_loop`` and ``shaper_loop`` insert a Tian probe there (rows ``csa_phase_margin`` and
        ``shaper_phase_margin``); the pulse bench runs the joined chain.
    * - Mf's saturation current is set against ``va`` and not against ``in``, so an input offset uses up its
-       margin over the leakage. With ``in`` above ``va`` that margin is 24.1 mV at ss_cold and 39.6 mV at
+       margin over the leakage. With ``in`` above ``va`` that margin is 25.4 mV at ss_cold and 41.0 mV at
        ss_hot (``make input_offset``), where the first plan's Isat of 200 pA gave 18 mV.
      - serious
      - ``va`` comes from one unit of the CSA's sixteen input units connected in unity gain, on the same bias
-       lines, and Isat is 300 pA (279 pA at ss_cold and 343 pA at ss_hot in that run). Past the margin Mf
+       lines, and Isat is 300 pA (294 pA at ss_cold and 358 pA at ss_hot in that run). Past the margin Mf
        saturates and the DC point holds.
      - The pulse bench prints ``inva_mv`` (V(in) less V(va)), -0.13 mV at tt. The run with the CSA sink
        current moved by 10 % either way (``make sink_current``) keeps ``amp`` within 14.6 mV of ``in`` at
@@ -228,5 +228,5 @@ The design departs from the plan where simulation showed it wrong.
   2 us peaking time moves 5 % later at the same gain, which leaves about the same margin at both ends of its
   window under mismatch and at the crossings.
 * Mf's margin over the leakage for an offset of ``in`` above ``va`` is about UT ln(Isat / 100 pA), not
-  n UT ln 3, because the offset moves Mf's source and drain and not its gate, and Isat is 279 pA at ss_cold.
-  It is 24.1 mV at ss_cold, a little above three standard deviations of the offset.
+  n UT ln 3, because the offset moves Mf's source and drain and not its gate, and Isat is 294 pA at ss_cold.
+  It is 25.4 mV at ss_cold, a little above three standard deviations of the offset.

@@ -133,9 +133,9 @@ V(in) less V(va), sink 10 % high           printed    -11.0 mV         -14.8 mV
 ========================================== ========== ================ ================
 
 Both ranges gave the same figures to 0.01 mV. Only an offset with ``in`` above ``va`` draws on Mf's margin over
-the leakage. With the sink 10 % low, ``in`` stood 11.6 mV above ``va`` at ss_cold, inside the 24.1 mV margin that
+the leakage. With the sink 10 % low, ``in`` stood 11.6 mV above ``va`` at ss_cold, inside the 25.4 mV margin that
 ``make input_offset`` finds at that corner (input offset, below). The margin was not run at ff_hot, where the
-offset was 15.6 mV. At ss_hot, the other corner at 70 C, it is 39.6 mV.
+offset was 15.6 mV. At ss_hot, the other corner at 70 C, it is 41.0 mV.
 
 Input offset
 ------------
@@ -157,35 +157,36 @@ diodes that make ``vgf``, and prints UT ln(Isat / 100 pA), the margin that this 
 the sweep converged only through gmin stepping, which sets the run's length.
 
 The run was ``make input_offset`` (``signoff run runs/input_offset.toml -j 2 -v``) at ss_cold and ss_hot on
-both ranges, on the schematic. It took 688 s of wall time and ended SIGNOFF PASS. Both ranges gave the same
-figures to 0.001 mV.
+both ranges, on the schematic of the present design. It took 647 s of wall time and ended SIGNOFF PASS. Both
+ranges gave the same figures to 0.001 mV.
 
 ========================================================= ============= ======== ========
 figure                                                    limit         ss_cold  ss_hot
 ========================================================= ============= ======== ========
-margin, V(in) less V(va) at a reverse current of 100 pA   at least 22.5 24.1 mV  39.6 mV
-UT ln(Isat / 100 pA)                                      printed       24.1 mV  36.5 mV
-Isat, one gate diode of ``vgf``                           printed       278.9 pA 343.1 pA
+margin, V(in) less V(va) at a reverse current of 100 pA   at least 22.5 25.4 mV  41.0 mV
+UT ln(Isat / 100 pA)                                      printed       25.4 mV  37.7 mV
+Isat, one gate diode of ``vgf``                           printed       294.3 pA 358.3 pA
 Mf's current with no forced offset                        printed       99.1 pA  98.1 pA
-V(amp) less V(in), no forced offset                       printed       -9.2 mV  -9.0 mV
-V(amp) less V(in), ``in`` 22.5 mV below ``va``            printed       -4.3 mV  -4.9 mV
-V(amp) less V(in), ``in`` 22.5 mV above ``va``            printed       -18.0 mV -16.0 mV
-V(amp) less V(va), ``in`` 119.9 and 119.8 mV above ``va`` printed       22.3 mV  35.3 mV
+V(amp) less V(in), no forced offset                       printed       -8.8 mV  -8.7 mV
+V(amp) less V(in), ``in`` 22.5 mV below ``va``            printed       -4.1 mV  -4.7 mV
+V(amp) less V(in), ``in`` 22.5 mV above ``va``            printed       -17.3 mV -15.5 mV
+V(amp) less V(va), ``in`` 119.9 and 119.8 mV above ``va`` printed       23.6 mV  36.5 mV
 ========================================================= ============= ======== ========
 
 The DC point held at every step at both corners. With ``in`` below ``va``, ``amp`` follows ``in`` and Mf carries
 the leakage with a few millivolts across it. With ``in`` above ``va``, ``amp`` follows less and less of the
 offset, and past the margin the rest of it stands across Mf, which then carries the leakage in saturation. At the
-top of the sweep ``amp`` stood 22.3 and 35.3 mV above ``va``, near UT ln(Isat / 100 pA). Using up the margin
+top of the sweep ``amp`` stood 23.6 and 36.5 mV above ``va``, near UT ln(Isat / 100 pA). Using up the margin
 therefore saturates Mf and does not send ``amp`` to its floor. What a saturated Mf does to the csa's decay and to
 the pole-zero cancellation was not run.
 
-Against three standard deviations of the measured offset, 22.5 mV at 7.5 mV each, the margin is 1.07 times that at
-ss_cold, 1.6 mV to spare, and 1.76 times at ss_hot, that is 3.2 and 5.3 standard deviations. The margin lies
+Against three standard deviations of the measured offset, 22.5 mV at 7.5 mV each, the margin is 1.13 times that at
+ss_cold, 2.9 mV to spare, and 1.82 times at ss_hot, that is 3.4 and 5.5 standard deviations. The margin lies
 within 0.1 mV of UT ln(Isat / 100 pA) at ss_cold and 9 % above it at ss_hot. The plan's n UT ln 3, 31 to 39 mV
 from 0 to 70 C, holds at 70 C and overstates 0 C, for two reasons. The offset moves Mf's source and drain against
-its gate, so the factor is near UT and not n UT, and Isat at ss_cold is 279 pA and not 300 pA. The 18 mV that
-these records gave before was the first plan's figure for an Isat of 200 pA.
+its gate, so the factor is near UT and not n UT, and Isat at ss_cold is 294 pA and not 300 pA. The 18 mV that
+these records gave before was the first plan's figure for an Isat of 200 pA. A first run of this target, before
+the ``iref`` mirror units were enlarged, gave 24.1 and 39.6 mV with Isat at 279 and 343 pA.
 
 Range change
 ------------
