@@ -162,33 +162,34 @@ Mismatch budget
 
 The spread under mismatch was traced by running the ``peak`` bench's decks at ss_cold on the 0.5 us range,
 20 fixed seeds, with the kit's mismatch left on in one group of devices and switched off in all others by
-raising their ``mult``. These were design-time runs on the design before the fix and are not part of any make
-target. Each figure is the standard deviation over the 20 samples with that group alone.
+raising their ``mult``. These were design-time runs, not part of any make target, on the design before the fix
+and again after it. Each cell gives the standard deviation over the 20 samples with that group alone, before
+and after the fix.
 
-=============================================== ============= ==================== =============
-group                                           peak (mV)     peaking time (ns)    baseline (mV)
-=============================================== ============= ==================== =============
-all devices (``signoff sim`` with mismatch)     8.86          19.0                 22.3
-``bias``: ``iref`` reference device             6.95          16.4                 0.2
-``bias``: ``vbp_back`` sources and diode        5.73          11.5                 2.0
-``bias``: ``vb`` replica and divider            0.27          3.4                  8.6
-``bias``: other lines, replica, Isat            0.49          1.3                  1.8
-``integrator``: restorer and capacitors         0.79          0.5                  21.6
-``ota`` tails                                   1.51          0.8                  0.0
-``ota`` pairs and mirrors                       0.56          0.7                  0.2
-``attenuator``                                  0.44          0.5                  4.2
-``shaper``                                      1.03          0.2                  0.2
-``csa`` (extracted)                             0.70          1.3                  0.0
-``buffer``                                      0.03          0.0                  1.7
-=============================================== ============= ==================== =============
+============================================= ============= ================== =============
+group                                         peak (mV)     peaking time (ns)  baseline (mV)
+============================================= ============= ================== =============
+all devices (``signoff sim`` with mismatch)   8.86, 3.40    19.0, 5.6          22.3, 23.3
+``bias``, all devices                         7.98, 1.62    18.9, 4.9          8.0, 8.5
+``bias``: ``iref`` reference device           6.95, 1.31    16.4, 3.4          0.2, 0.1
+``bias``: ``vbp_back`` sources and diode      5.73, 1.51    11.5, 3.2          2.0, 0.6
+``bias``: ``vb`` replica and divider          0.27, 0.46    3.4, 2.6           8.6, 8.9
+``integrator``: restorer and capacitors       0.79, 1.65    0.5, 0.8           21.6, 21.6
+``ota`` tails                                 1.51, 1.45    0.8, 0.8           0.0, 0.0
+``ota`` pairs and mirrors                     0.56, 0.56    0.7, 0.7           0.2, 0.2
+``attenuator``                                0.44, 0.45    0.5, 0.5           4.2, 4.2
+``shaper``                                    1.03, 1.01    0.2, 0.2           0.2, 0.2
+``csa`` (extracted)                           0.70, 0.71    1.3, 1.3           0.0, 0.0
+``buffer``                                    0.03, 0.05    0.0, 0.0           1.7, 2.3
+============================================= ============= ================== =============
 
 Every transconductor's tail mirrors ``vbp_back``, so an offset of the 2 um2 reference device against the
 back-end sources, or of the 4 um2 diode against the tails, moves every Gm of the integrator together. C / Gm
 and with it two thirds of the peaking time follow, and the peak follows the ratio of Rs Cs to C / Gm. The
 ratios that set the gain (input units against load units, Cpz against Cf) are counts of equal units and
-hardly move. After the fix the same signoff run gives 3.4 mV and 5.6 ns at ss_cold on the 0.5 us range, and
-10.7 ns on the 2 us range at ff_hot, where it was 38.2 ns. The baseline's spread is left at 23 mV and covered
-by the higher tap.
+hardly move. After the fix no group dominates the peak's spread, and the peaking time's spread on the 2 us
+range at ff_hot is 10.7 ns, where it was 38.2 ns. The baseline's spread is left at 23 mV, most of it the
+restorer's input pair, and is covered by the higher tap.
 
 Changes to the plan
 -------------------
