@@ -50,7 +50,7 @@ signoff/hunshape.toml` unless another is named.
        lines, and Isat is 300 pA (294 pA at ss_cold and 358 pA at ss_hot in that run). Past the margin Mf
        saturates and the DC point holds.
      - The pulse bench prints ``inva_mv`` (V(in) less V(va)), -0.13 mV at tt. The run with the CSA sink
-       current moved by 10 % either way (``make sink_current``) keeps ``amp`` within 14.6 mV of ``in`` at
+       current moved by 10 % either way (``make sink_current``) keeps ``amp`` within 14.3 mV of ``in`` at
        ss_cold and ff_hot. ``make input_offset`` forces the offset at the replica's gate and holds the margin
        to at least three standard deviations of the measured offset, 22.5 mV (records of the long runs).
    * - The count rate is limited by Isat less the leakage.

@@ -121,21 +121,21 @@ Sink current
 ------------
 
 ``make sink_current`` (``signoff run runs/sink_current.toml -j 2 -v``) moves the csa's folded sink current by
-10 % either way with an offset on its ``vbn`` line, at ss_cold and ff_hot, and took 471 s of wall time. It
-ended SIGNOFF PASS.
+10 % either way with an offset on its ``vbn`` line, at ss_cold and ff_hot. On the present design it took 921 s
+of wall time, beside other runs on the same cores, and ended SIGNOFF PASS.
 
 ========================================== ========== ================ ================
 figure                                     limit      ss_cold          ff_hot
 ========================================== ========== ================ ================
-largest distance of ``amp`` from ``in``    at most 60 13.2 mV          14.6 mV
-V(in) less V(va), sink 10 % low            printed    11.6 mV          15.6 mV
-V(in) less V(va), sink 10 % high           printed    -11.0 mV         -14.8 mV
+largest distance of ``amp`` from ``in``    at most 60 12.7 mV          14.3 mV
+V(in) less V(va), sink 10 % low            printed    11.6 mV          15.5 mV
+V(in) less V(va), sink 10 % high           printed    -11.0 mV         -14.7 mV
 ========================================== ========== ================ ================
 
 Both ranges gave the same figures to 0.01 mV. Only an offset with ``in`` above ``va`` draws on Mf's margin over
 the leakage. With the sink 10 % low, ``in`` stood 11.6 mV above ``va`` at ss_cold, inside the 25.4 mV margin that
 ``make input_offset`` finds at that corner (input offset, below). The margin was not run at ff_hot, where the
-offset was 15.6 mV. At ss_hot, the other corner at 70 C, it is 41.0 mV.
+offset was 15.5 mV. At ss_hot, the other corner at 70 C, it is 41.0 mV.
 
 Input offset
 ------------
