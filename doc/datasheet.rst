@@ -125,7 +125,7 @@ Range change and start-up
 
 The supply may rise from zero in 10 us. The bias bridges open some 2 ms later, and a pulse 5 ms after the
 ramp meets the peak window at every corner (row above). When ``rng`` changes while the chain works, ``out``
-swings by up to 295 mV and returns within 1 % of a 40,000 electron peak of its baseline after 1.5 to 2.6 ms,
+swings by up to 306 mV and returns within 1 % of a 40,000 electron peak of its baseline after 1.6 to 2.8 ms,
 so a system that changes the range should wait about 3 ms before it takes a hit as valid. These figures come
 from ``make range_change`` at tt and ss_hot on the schematic; the records of the long runs give them in full.
 

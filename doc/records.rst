@@ -194,28 +194,29 @@ Range change
 ``make range_change`` (``signoff run runs/range_change.toml -j 2 -v``) toggles ``rng`` through 1 kohm with
 5 ns edges while the chain works, at tt and ss_hot. A 40,000 electron pulse comes 5 us into the record on the
 2 us range, ``rng`` rises 60 us later, a second pulse follows 8 ms after that on the 0.5 us range, ``rng`` falls
-30 us later, and a third pulse follows 8 ms after that. The run took 1349 s of wall time and ended SIGNOFF
-PASS.
+30 us later, and a third pulse follows 8 ms after that. On the present design the run took 2599 s of wall
+time, beside other runs on the same cores, and ended SIGNOFF PASS.
 
 =============================================== ================ =========== ===========
 figure                                          limit            tt          ss_hot
 =============================================== ================ =========== ===========
-peak before the toggles, 2 us (mV)              240 to 360       292.8       277.1
-peaking time before the toggles, 2 us (ns)      1500 to 2500     1828        2088
-peak between the toggles, 0.5 us (mV)           240 to 360       295.3       278.3
-peaking time between the toggles, 0.5 us (ns)   375 to 625       495.6       556.0
-peak after the toggle back, 2 us (mV)           240 to 360       292.8       277.1
-largest excursion of ``out``, toggle to 0.5 us  printed          -295.0 mV   -285.6 mV
-settling to 1 % of the peak, toggle to 0.5 us   printed          1.52 ms     2.26 ms
-largest excursion of ``out``, toggle to 2 us    printed          +70.5 mV    +36.5 mV
-settling to 1 % of the peak, toggle to 2 us     printed          1.75 ms     2.58 ms
+peak before the toggles, 2 us (mV)              240 to 360       294.9       272.0
+peaking time before the toggles, 2 us (ns)      1500 to 2500     1898        2197
+peak between the toggles, 0.5 us (mV)           240 to 360       297.7       272.8
+peaking time between the toggles, 0.5 us (ns)   375 to 625       492.2       558.8
+peak after the toggle back, 2 us (mV)           240 to 360       294.9       272.0
+largest excursion of ``out``, toggle to 0.5 us  printed          -305.9 mV   -295.7 mV
+settling to 1 % of the peak, toggle to 0.5 us   printed          1.55 ms     2.46 ms
+largest excursion of ``out``, toggle to 2 us    printed          +69.5 mV    -32.4 mV
+settling to 1 % of the peak, toggle to 2 us     printed          1.79 ms     2.83 ms
 =============================================== ================ =========== ===========
 
 Each toggle enables or disables transconductor units and shifts the stages' offsets, so ``out`` first
 swings, on the toggle to 0.5 us down towards ground, and then returns at the pace of the baseline restorer,
 whose time constant is near 0.8 ms. After 8 ms the baseline stands within 0.6 mV of its level before the
 toggle, and the pulse after the toggle back repeats the first within 0.01 mV. A system that changes the range
-should wait about 3 ms before it takes the next hit as valid.
+should wait about 3 ms before it takes the next hit as valid. The settling at ss_hot is 0.2 to 0.25 ms
+longer than before the 2 us range was centred later and the ``vb`` tap raised.
 
 The record holds a 20 ns maximum step over its 16 ms, where the pulse bench holds 10 ns and 2.5 ns. Its peaks
 read 0.9 % above the pulse bench's at tt on the 2 us range and 3.0 % above on the 0.5 us range, with peaking
