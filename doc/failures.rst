@@ -43,6 +43,19 @@ Undershoot of 23 % in the chain
    pole-zero cancellation failed on both ranges. ``bias`` now gives the integrator and buffer their own lines
    (``vbn_back``, ``vcn_back``, ``vbp_back``) with plain filters. Undershoot at tt fell to 0.1 %.
 
+Typical ENC over the stretch goal
+   The chain gave 240.8 e at tt on the 2 us range against the specification's stretch goal of 200 e. The csa made
+   47 % of the output noise power (folded sink 15 %, input device 15 %, Mf 14 %), the integrator 34 % and Rs 7 %.
+   Three attempts, a quarter of Mf's reverse current, poly degeneration of the front end's sinks and a
+   pseudo-resistor on ``vcp``, gave 214.1 e together, and none is in the present design (records of the long
+   runs, typical ENC attempts). Three failures met on the way are kept here. With the sinks degenerated, the
+   device that returns ``vb``'s 2 uA shared the ``vbn`` diode's gate and sat in triode with 0.18 V across it,
+   so it needed a diode of its own. The sink units' resistor, first sized in a plain ngspice run without the
+   ``hsa`` compatibility mode that signoff sets, ran each unit 6 % high under signoff, because the resistor's
+   fixed head resistance weighs more on short units. An NMOS bridge across the ``vcp`` pseudo-resistor leaked
+   0.4 pA through its junction to ``vss``, which held ``vcp`` 0.18 V low through 100 Gohm and moved ``va`` by
+   7 mV, so the bridge was a PMOS device on the filter node, as on the other lines.
+
 Integrator
 ----------
 

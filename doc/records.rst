@@ -346,6 +346,96 @@ CR differentiator alone. Its source has not been traced in this run.
 
 The plot is drawn by ``make noise_record`` from the two spectra of the same run, on the schematic.
 
+Typical ENC attempts
+--------------------
+
+The specification's stretch row asks for an ENC of at most 200 electrons at tt on the 2 us range, with the 3 pF
+sensor and 100 pA of leakage. The chain gave 240.8 e there before the mismatch fix. Three changes were made in
+turn to the front end of that design, each aimed at the largest share of the noise among the devices that set
+neither the gain nor a time constant. Each was run with the extracted core in the chain, on two cores at most:
+``signoff sim signoff/hunshape.toml enc --corner tt --samples 0 --at rng=0`` for the ENC at tt, the same with
+``--corner ss_hot --at rng=0,1`` for the binding rows, and
+``signoff sim signoff/hunshape.toml pulse power --corner tt --samples 0`` for the pulse and the power. The budget
+groups the ``onoise_total.<device>`` lines that the enc bench writes to ``enc_parts.txt`` by block and device, each
+as its share of the output noise power.
+
+===================================== ============== =============
+source                                before the      after the
+                                      changes (%)     changes (%)
+===================================== ============== =============
+integrator, stage 1 transconductors   19.0            23.9
+integrator, stage 2 transconductors   10.1            12.7
+integrator, baseline restorer         2.7             3.4
+integrator, attenuators               2.3             2.9
+csa, folded sink                      15.3            7.2
+csa, input device                     15.0            18.9
+csa, Mf                               14.4            10.4
+csa, Mpz                              1.9             1.3
+csa, load, cascodes and switches      0.9             1.0
+shaper, Rs                            7.4             9.3
+shaper, input device                  2.7             3.2
+shaper, sink                          2.6             0.7
+bias                                  3.0             1.5
+leakage shot noise                    2.4             3.0
+sensor resistor, buffer, rest         0.5             0.6
+output noise (uV rms)                 1,744.5         1,555.3
+ENC (e rms)                           240.8           214.1
+===================================== ============== =============
+
+Before the changes the csa's input device split into 10.5 % of 1/f and 4.5 % of channel noise, and the sink into
+10.7 % and 4.6 %. Mf's share was its channel noise alone.
+
+The three attempts, each on top of the last:
+
+1. Mf's reverse current. Mf carries the 100 pA of leakage with only some 9 mV across it, so its channel noise
+   follows its forward plus reverse current, about 700 pA, and came to six times the leakage's own shot
+   noise. Its gate ``vgf`` comes from copies of Mf that share the isat source. Sixteen copies in place of four
+   cut Mf's reverse current at tt from about 300 pA to 76 pA, and V(in) less V(amp) rose from 9.5 to 25.1 mV.
+   Mpz follows, since it shares Mf's gate. Mf's share fell to 8.9 %. Eight copies gave 235.1 e. The change
+   lies in ``bias`` alone and draws no current.
+2. Degenerated folded sinks. The csa's sixteen sink units stand on 0.16 V of res_high_po (gm R about 1.1),
+   which cuts their thermal and 1/f noise power to a third. The shaper's two sink units and the va replica's
+   sink take the same resistor per unit, since all mirror ``vbn``, and the ``vbn`` and ``vcn`` diodes in
+   ``bias`` stand on the same drop, so the mirror ratio holds and each fold node rises with its sinks'
+   sources. The return that sinks ``vb``'s 2 uA from the divider tap got a diode of its own, which adds 2 uA.
+   The core gained a row of sixteen l=15 resistors, and ``signoff run signoff/csa.toml -j 2`` ended SIGNOFF
+   PASS with DRC and LVS clean; the core's area grew from 22,292 to 24,370 um2. The csa sink's share fell to
+   7.1 % and the shaper sink's to 0.7 %.
+3. A pseudo-resistor on ``vcp``. The reference device and the ``vcp`` sources still reached ``out`` through
+   the 5 Mohm filter and the input cascode, with 2.1 % together. ``vcp`` now passes a pseudo-resistor bridged
+   during start-up, as ``vbn``, ``vbp`` and ``vcn`` do, and the bias block's share fell from 3.5 % to 1.5 %.
+   No current is added.
+
+==================================== ======== ========= ========= =========
+figure, extracted core               before   change 1  change 2  change 3
+==================================== ======== ========= ========= =========
+ENC, tt, 2 us (e rms)                240.8    231.9     216.3     214.1
+ENC, ss_hot, 2 us (e rms)            252.3    240.4     224.8     223.2
+ENC, ss_hot, 0.5 us (e rms)          313.8    311.4     271.1     271.0
+power, tt, 0.5 us (mW)               0.6173   0.6174    0.6219    0.6219
+supply current, tt, 0.5 us (uA)      342.9    343.0     345.5     345.5
+peak, tt, 2 us (mV)                  290.2    290.3     290.9     290.9
+peaking time, tt, 2 us (ns)          1832.6   1832.2    1831.7    1831.7
+peak, tt, 0.5 us (mV)                286.6    286.0     287.9     287.9
+peaking time, tt, 0.5 us (ns)        501.9    501.7     501.2     501.2
+==================================== ======== ========= ========= =========
+
+Every attempt lowered the ENC and kept every row checked at tt and at the five corners. Together they add 2.6 uA
+at tt, 4.6 uW, and reach 214.1 e, so the stretch goal stays unmet. The rest lies mostly in the integrator (42.8 % of
+the noise power after the three attempts) and in Rs (9.3 %), both tied to the gain and the peaking times, and in
+the input device's 1/f noise (13.2 %), whose cut needs more gate area in the csa's input units, the ``va`` replica
+and the shaper's input units alike, which was not tried.
+
+None of the three is in the present design. The first lowers Mf's current at ``va``, Isat, to about 76 pA, under
+the 100 pA of leakage, so the margin that the input offset record holds (UT ln(Isat / 100 pA), 25.4 mV at
+ss_cold) would turn negative and Mf would carry the leakage in saturation at any positive offset, a regime that
+no bench characterises. The second and third were made on the design before the mismatch fix. They add devices,
+which redraws every mismatch sample, and the second redraws the core. Their merge with the fix and the new
+centring has not been run, and the three-sigma and every-sample rows at ss_cold and ff_hot leave too little room
+to take them unrun. On the design before the fix, with the same seeds, the attempts moved the lowest baseline
+sample at ss_cold by 11 mV and the 2 us peaking time's lower three-sigma end at ff_hot by 47 ns. The present
+design's ENC is the ``make test`` run's, in the datasheet.
+
 Count rate
 ----------
 
