@@ -234,6 +234,11 @@ Floating finger in the pole-zero range switch
 Benches
 -------
 
+Device area without the unit counts
+   Once the integrator's sets carried their count as ``units`` instead of an instance's ``m``, ``make area``
+   read each set as one unit and gave 0.098 mm2 for the whole IP. The sum now takes a cell's parameters from the
+   instance or the cell's defaults, and gives the previous design's 0.315 mm2 again.
+
 ``ota_dc`` loaded its own reference
    Tying the units' outputs to ``vb`` through the ammeter sources moved ``vb``, which comes from the bias cell
    through 1 Mohm, by tens of millivolts, and the 353 mV error read 36 % at tt. The outputs sit on a

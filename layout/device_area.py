@@ -9,6 +9,7 @@ POLY_PITCH_UM = 1.41
 
 def read_cells(folder):
     cells = {}
+    defaults = {}
     name = None
     for path in sorted(Path(folder).glob("*.spice")):
         lines = []
@@ -23,11 +24,12 @@ def read_cells(folder):
             if words[0] == ".subckt":
                 name = words[1]
                 cells[name] = []
+                defaults[name] = parameters(words)
             elif words[0] == ".ends":
                 name = None
             elif name and words[0][0] in "xX":
                 cells[name].append(words)
-    return cells
+    return cells, defaults
 
 
 def parameters(words):
@@ -39,13 +41,16 @@ def parameters(words):
     return values
 
 
-def number(text):
+def number(text, scope=None):
+    braced = re.fullmatch(r"\{(\w+)\}", text)
+    if braced and scope and braced.group(1) in scope:
+        text = scope[braced.group(1)]
     return float(text) if re.fullmatch(r"[-+0-9.eE]+", text) else 1.0
 
 
-def device_area(model, values):
-    width = number(values.get("w", "0"))
-    length = number(values.get("l", "0"))
+def device_area(model, values, scope):
+    width = number(values.get("w", "0"), scope)
+    length = number(values.get("l", "0"), scope)
     if "fet" in model or "cap_mim" in model:
         return width * length
     if "res_" in model:
@@ -53,28 +58,28 @@ def device_area(model, values):
     raise ValueError(f"no area rule for {model}")
 
 
-def cell_area(cells, name, memo):
-    if name in memo:
-        return memo[name]
+# A cell's parameters, such as the units count that its kit devices carry as m, come from the instance or
+# else from the cell's defaults.
+def cell_area(cells, defaults, name, scope):
     total = 0.0
     for words in cells[name]:
         model = [word for word in words[1:] if "=" not in word][-1]
         values = parameters(words)
-        count = number(values.get("m", "1"))
+        count = number(values.get("m", "1"), scope)
         if model in cells:
-            total += count * cell_area(cells, model, memo)
+            inner = dict(defaults[model])
+            inner.update({key: value for key, value in values.items() if key in inner})
+            total += count * cell_area(cells, defaults, model, inner)
         else:
-            total += count * device_area(model, values)
-    memo[name] = total
+            total += count * device_area(model, values, scope)
     return total
 
 
 def main():
     folder = sys.argv[1] if len(sys.argv) > 1 else "spice"
-    cells = read_cells(folder)
-    memo = {}
+    cells, defaults = read_cells(folder)
     for name in ["hunshape"] + sorted(set(cells) - {"hunshape"}):
-        print(f"{name}_device_area_um2 = {cell_area(cells, name, memo):.0f}")
+        print(f"{name}_device_area_um2 = {cell_area(cells, defaults, name, defaults[name]):.0f}")
 
 
 if __name__ == "__main__":
