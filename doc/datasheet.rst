@@ -79,46 +79,74 @@ through 3 pF with 100 pA of leakage unless a row says otherwise.
 ============================================ ====== =============== ======= =============== ============= =========
 characteristic                               range  minimum         typical maximum         limit         source
 ============================================ ====== =============== ======= =============== ============= =========
-peak amplitude above baseline (mV)           2 us   267.6 (ss_cold) 290.2   302.7 (ff_hot)  240 to 360    extracted
-peak amplitude above baseline (mV)           0.5 us 262.8 (ss_cold) 286.6   297.5 (ff_hot)  240 to 360    extracted
-peaking time (ns)                            2 us   1598 (ff_hot)   1833    2114 (ss_cold)  1500 to 2500  extracted
-peaking time (ns)                            0.5 us 449 (ff_hot)    502     567 (ss_cold)   375 to 625    extracted
-undershoot, 40,000 e (% of peak)             2 us   0.17            0.20    0.21 (ss_hot)   at most 3     extracted
-undershoot, 4,000 e (% of peak)              2 us   0.15            0.25    0.34 (ff_hot)   at most 3     extracted
-undershoot, 40,000 e (% of peak)             0.5 us 0.00            0.00    0.01 (ss_cold)  at most 3     extracted
-undershoot, 4,000 e (% of peak)              0.5 us 0.15            0.19    0.26 (ff_hot)   at most 3     extracted
-ENC, 3 pF, 100 pA (e rms)                    2 us                   240.8   252.3 (ss_hot)  300 at ss_hot extracted
-ENC, 3 pF, 100 pA (e rms)                    0.5 us                         313.8 (ss_hot)  400 at ss_hot extracted
-csa phase margin, 1 to 5 pF (deg)            both   81.4 (ss_cold)  88.0                    at least 55   extracted
+peak amplitude above baseline (mV)           2 us   269.0 (ss_cold) 292.3   302.0 (ff_hot)  240 to 360    extracted
+peak amplitude above baseline (mV)           0.5 us 264.4 (ss_cold) 288.9   296.9 (ff_hot)  240 to 360    extracted
+peaking time (ns)                            2 us   1631 (ff_cold)  1902    2202 (ss_hot)   1500 to 2500  extracted
+peaking time (ns)                            0.5 us 442 (ff_cold)   499     566 (ss_hot)    375 to 625    extracted
+undershoot, 40,000 e (% of peak)             2 us   0.19            0.21    0.22 (ss_hot)   at most 3     extracted
+undershoot, 4,000 e (% of peak)              2 us   0.16            0.27    0.36 (ff_hot)   at most 3     extracted
+undershoot, 40,000 e (% of peak)             0.5 us 0.00            0.00    0.02 (ss_cold)  at most 3     extracted
+undershoot, 4,000 e (% of peak)              0.5 us 0.14            0.18    0.25 (ff_hot)   at most 3     extracted
+ENC, 3 pF, 100 pA (e rms)                    2 us                   237.3   252.0 (ss_hot)  300 at ss_hot extracted
+ENC, 3 pF, 100 pA (e rms)                    0.5 us                         314.7 (ss_hot)  400 at ss_hot extracted
+csa phase margin, 1 to 5 pF (deg)            both   81.4 (ss_cold)  87.9                    at least 55   extracted
 shaper phase margin (deg)                    both   101.8 (ff_cold) 106.0                   at least 55   extracted
-integrator phase margin (deg)                both   81.1 (ff_hot)   82.2                    at least 55   extracted
-replica phase margin (deg)                   both   95.4 (ss_hot)   96.1                    at least 55   extracted
+integrator phase margin (deg)                both   80.9 (ff_hot)   82.1                    at least 55   extracted
+replica phase margin (deg)                   both   95.4 (ss_hot)   96.2                    at least 55   extracted
 baseline restorer phase margin (deg)         both   89.8 (ff_hot)   89.9                    at least 55   extracted
-peak 5 ms after a 10 us supply ramp (mV)     2 us   267.4 (ss_cold) 290.2   302.7 (ff_hot)  240 to 360    extracted
-idle power (mW)                              0.5 us                 0.617                   0.72 at tt    extracted
-output baseline (mV)                         both   325.6 (ss_cold) 357.9   392.6 (ff_cold)               extracted
-integral nonlinearity, 4,000 to 40,000 e (%) 2 us                   0.03                    1 at tt       extracted
-integral nonlinearity, 4,000 to 40,000 e (%) 0.5 us                 0.10                    1 at tt       extracted
-undershoot, 20 mismatch samples (% of peak)  0.5 us                         0.76 (tt)       at most 3     extracted
-model peak against the chain (%)             2 us   0.01 (ss_cold)  0.44    1.12 (ss_hot)   at most 5     model
-model peak against the chain (%)             0.5 us 0.23 (ff_hot)   0.38    2.04 (ss_hot)   at most 5     model
+peak 5 ms after a 10 us supply ramp (mV)     2 us   268.6 (ss_cold) 292.3   302.0 (ff_hot)  240 to 360    extracted
+idle power (mW)                              0.5 us                 0.616                   0.72 at tt    extracted
+output baseline (mV)                         both   348.9 (ss_cold) 383.3   419.1 (ff_cold)               extracted
+integral nonlinearity, 4,000 to 40,000 e (%) 2 us                   0.04                    1 at tt       extracted
+integral nonlinearity, 4,000 to 40,000 e (%) 0.5 us                 0.09                    1 at tt       extracted
+undershoot, 20 mismatch samples (% of peak)  0.5 us                         0.78 (tt)       at most 3     extracted
+model peak against the chain (%)             2 us   0.07 (ff_hot)   0.34    1.58 (ss_hot)   at most 5     model
+model peak against the chain (%)             0.5 us 0.34 (ff_hot)   0.50    2.57 (ss_hot)   at most 5     model
 ============================================ ====== =============== ======= =============== ============= =========
 
 The typical ENC on the 2 us range misses the specification's stretch goal of 200 electrons. The csa, shaper
 and integrator margins are the least over both ranges, and the csa's over 1, 3 and 5 pF sensors. The 4,000 to
-40,000 electron gain ratio stays within 1.5 % of one at every corner. The model rows compare the Verilog-A
+40,000 electron gain ratio stays within 1.9 % of one at every corner. The model rows compare the Verilog-A
 model's peak, fitted at each corner from block runs, with the chain's.
 
 Baseline
 --------
 
 The output baseline is untrimmed. Over 20 fixed-seed mismatch samples at tt on the 0.5 us range it lies
-between 325 and 410 mV with a standard deviation of 22.4 mV, and the 40,000 electron peak between 268.0 and
-308.2 mV, from the same ``make test`` run. The baseline follows the supply through ``vb``, a fixed share of
-``vdd``. At tt it moved from 324.9 mV at 1.62 V to 391.0 mV at 1.98 V, 0.18 mV for each mV of supply
-(``signoff sim signoff/hunshape.toml pulse --corner tt --at vdd=1.62,1.98``, extracted core). Under a train of
-hits the baseline falls by about 0.92 mV per kHz of hit rate on the 2 us range and 0.20 mV per kHz on the 0.5 us
-range, as the count-rate section gives.
+between 347.0 and 436.1 mV with a standard deviation of 23.3 mV, and the 40,000 electron peak between 282.8 and
+293.1 mV, from the same ``make test`` run. At ss_cold and ff_hot, where ``va`` and the supply are lowest and
+highest, every sample lies between 312.1 and 472.9 mV on both ranges. Most of the spread is the offset of the
+baseline restorer's input pair. The baseline follows the supply through ``vb``, a fixed share of ``vdd``. At tt
+it moved from 347.4 mV at 1.62 V to 419.4 mV at 1.98 V, 0.20 mV for each mV of supply (``signoff sim
+signoff/hunshape.toml peak --corner tt --samples 0 --at vdd=1.62,1.98``, 2 us range, extracted core). Under a
+train of hits the baseline falls by about 0.92 mV per kHz of hit rate on the 2 us range and 0.20 mV per kHz on
+the 0.5 us range, as the count-rate section gives.
+
+Margin under mismatch
+---------------------
+
+The peak and the peaking time stay inside their windows at the mean and three standard deviations of 20
+fixed-seed mismatch samples, at ss_cold and ff_hot on both ranges, where their extremes fall. The figures come
+from the same ``make test`` run, on the ``peak`` bench (one 40,000 electron pulse recorded to the end of its
+peaking-time window) with the extracted core. They are project rows.
+
+=================== ====== ======= ===== ==== =========== =========== ============
+figure              range  corner  mean  sd   mean - 3 sd mean + 3 sd limit
+=================== ====== ======= ===== ==== =========== =========== ============
+peak amplitude (mV) 2 us   ss_cold 267.8 4.67 253.8       281.9       240 to 360
+peak amplitude (mV) 2 us   ff_hot  300.9 4.15 288.4       313.3       240 to 360
+peak amplitude (mV) 0.5 us ss_cold 262.9 3.40 252.6       273.1       240 to 360
+peak amplitude (mV) 0.5 us ff_hot  295.7 3.23 286.0       305.4       240 to 360
+peaking time (ns)   2 us   ss_cold 2197  17.1 2145        2248        1500 to 2500
+peaking time (ns)   2 us   ff_hot  1666  10.7 1634        1698        1500 to 2500
+peaking time (ns)   0.5 us ss_cold 564.1 5.59 547.3       580.8       375 to 625
+peaking time (ns)   0.5 us ff_hot  448.7 3.52 438.1       459.3       375 to 625
+=================== ====== ======= ===== ==== =========== =========== ============
+
+At the crossings of slow devices with low passives and fast devices with high passives, where the peaking
+time's extremes fall, ``make crossings_mismatch`` gives 1578 to 2329 ns on the 2 us range, 422.5 to 584.2 ns on
+the 0.5 us range and 265.3 to 315.8 mV of peak, each at the mean less or plus three standard deviations of 20
+samples, on the schematic. The records of the long runs give them in full.
 
 Range change and start-up
 -------------------------
@@ -135,9 +163,10 @@ Count rate
 Each hit leaves an area under ``out``, and the baseline restorer holds the mean of ``s2`` at ``vb``, so the
 baseline between hits falls in proportion to the hit rate. The count rate is limited where that baseline meets
 the follower's floor at ``vss``, and not at Isat less the leakage as the plan assumed, because Mf is a diode
-whose current follows the mean charge rate with a small move of ``amp``. ``make count_rate`` drives the model,
-fitted from block runs at tt and ss_hot, with seeded Poisson trains of 40,000 electron hits and 100 pA of
-leakage for 20 ms, and measures after the first 8 ms. Each cell gives tt, then ss_hot.
+whose current follows the mean charge rate with a small move of ``amp``. ``make count_rate``, run on the design
+before the mismatch fix, drives the model, fitted from block runs at tt and ss_hot, with seeded Poisson trains
+of 40,000 electron hits and 100 pA of leakage for 20 ms, and measures after the first 8 ms. Each cell gives tt,
+then ss_hot.
 
 =================================================== ============== =============== ===============
 figure                                              range          at 31 kHz       at 100 kHz
@@ -178,11 +207,11 @@ against the chain with the extracted core.
 ========= =============== ================= ================ ==================
 corner    error, 2 us (%) error, 0.5 us (%) model peak, 2 us model peak, 0.5 us
 ========= =============== ================= ================ ==================
-tt        0.44            0.38              289.0 mV         287.7 mV
-ss_hot    1.12            2.04              278.3 mV         277.5 mV
-ss_cold   0.01            1.15              267.7 mV         265.8 mV
-ff_cold   0.62            0.61              289.6 mV         289.4 mV
-ff_hot    0.05            0.23              302.8 mV         296.8 mV
+tt        0.34            0.50              291.3 mV         290.3 mV
+ss_hot    1.58            2.57              274.4 mV         273.5 mV
+ss_cold   0.46            1.66              270.2 mV         268.8 mV
+ff_cold   0.60            0.65              298.0 mV         298.3 mV
+ff_hot    0.07            0.34              301.7 mV         295.9 mV
 ========= =============== ================= ================ ==================
 
 The limit is 5 %, and both ranges meet it at every corner. The model carries the csa's open-loop gain and
@@ -193,7 +222,8 @@ the range switch's charge injection and noise.
 Linearity and overload
 ----------------------
 
-``make linearity_record`` sweeps the charge from 1,000 to 80,000 electrons at tt and ss_hot on the schematic.
+``make linearity_record`` sweeps the charge from 1,000 to 80,000 electrons at tt and ss_hot on the schematic of
+the design before the mismatch fix.
 The peak follows a line to within 0.08 % at tt and 0.51 % at ss_hot from 1,000 to 40,000 electrons. Above
 that the second integrator stage meets its headroom under the supply, and the peak falls 1 % below the line at
 about 62,000 electrons at tt and 42,000 electrons at ss_hot, and 5 % below at about 74,000 and 51,000
@@ -204,7 +234,8 @@ electrons. After 400,000 electrons ``out`` is back within 1 % of a 40,000 electr
 Noise
 -----
 
-``make noise_record`` integrates ``.noise`` of the chain from 1 Hz on the schematic, with 100 pA of leakage.
+``make noise_record`` integrates ``.noise`` of the chain from 1 Hz on the schematic of the design before the
+mismatch fix, with 100 pA of leakage.
 
 ============= ========== ============ ============== ================
 sensor (pF)   tt, 2 us   tt, 0.5 us   ss_hot, 2 us   ss_hot, 0.5 us
@@ -218,7 +249,7 @@ sensor (pF)   tt, 2 us   tt, 0.5 us   ss_hot, 2 us   ss_hot, 0.5 us
 ============= ========== ============ ============== ================
 
 The table gives ENC in electrons rms. The 3 pF figures of this run on the schematic lie 1 to 3 % below those
-of the electrical characteristics, which have the extracted core in the chain.
+of the electrical characteristics of that design, which had the extracted core in the chain.
 
 .. image:: noise.png
 
@@ -229,7 +260,7 @@ Area
 
 The drawn core (``csa``) measures 22,292 um2 (``csa.area_um2`` of ``signoff run signoff/csa.toml``). The
 rest of the IP is not drawn. ``make area`` sums its device areas from the schematics, each transistor as W L,
-each MIM capacitor as w l and each poly resistor as its length at a 1.41 um pitch, and gives 0.315 mm2 for the
+each MIM capacitor as w l and each poly resistor as its length at a 1.41 um pitch, and gives 0.316 mm2 for the
 whole IP, of which the integrator takes 0.272 mm2, mostly in its transconductors' degeneration resistors. The
 drawn core needs 5.6 times its device area of 3,952 um2, so the whole IP is estimated at 0.3 to 1.8 mm2. This
 is an estimate, not a layout figure.

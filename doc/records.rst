@@ -1,10 +1,12 @@
 Records of the long runs
 ========================
 
-Eight runs are too long for CI and are made by hand with make targets. Each has its own configuration under
-``runs/``, which ``make test`` does not read, because its list of configurations takes ``signoff/*.toml`` alone.
-Every figure below comes from the schematic, printed by ``signoff`` on the netlists in ``spice/`` of the
-present design, with low-Vt mirrors in the transconductors. The core ``csa`` is its schematic too, because no
+Eight runs are too long for CI and are made with make targets. Each has its own configuration under ``runs/``,
+which ``make test`` does not read, because its list of configurations takes ``signoff/*.toml`` alone. Every
+figure below comes from the schematic, printed by ``signoff`` on the netlists in ``spice/``. The crossings, the
+crossings under mismatch, the sink current, the input offset and the range change were run on the present
+design, after the mismatch fix and the later centring of the 2 us range. The linearity, noise and count-rate
+records were made on the design before them and have not been repeated. The core ``csa`` is its schematic too, because no
 configuration under ``runs/`` gives it a ``[[cell]]`` with a ``layout`` key. The count-rate record is the
 exception: its trains drive the Verilog-A model, fitted at each corner from block runs on the same schematics.
 Each run used two cores at most.

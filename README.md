@@ -48,34 +48,61 @@ rows that are not met are listed with their reasons in `signoff/pending`.
 
 | row | limit | range | tt | worst (corner) | met |
 |---|---|---|---|---|---|
-| peak amplitude, 40,000 e | 240 to 360 mV | 2 us | 290.2 mV | 267.6 mV (ss_cold), 302.7 mV (ff_hot) | yes |
-| peak amplitude, 40,000 e | 240 to 360 mV | 0.5 us | 286.6 mV | 262.8 mV (ss_cold), 297.5 mV (ff_hot) | yes |
-| peaking time | 1500 to 2500 ns | 2 us | 1833 ns | 1598 ns (ff_hot), 2114 ns (ss_cold) | yes |
-| peaking time | 375 to 625 ns | 0.5 us | 502 ns | 449 ns (ff_hot), 567 ns (ss_cold) | yes |
-| undershoot, 40,000 e | at most 3 % | 2 us | 0.20 % | 0.21 % (ss_hot) | yes |
-| undershoot, 4,000 e | at most 3 % | 2 us | 0.25 % | 0.34 % (ff_hot) | yes |
-| undershoot, 40,000 e | at most 3 % | 0.5 us | 0.00 % | 0.01 % (ss_cold) | yes |
-| undershoot, 4,000 e | at most 3 % | 0.5 us | 0.19 % | 0.26 % (ff_hot) | yes |
-| ENC, 3 pF and 100 pA | at most 300 e (ss_hot) | 2 us | | 252.3 e (ss_hot) | yes |
-| ENC, 3 pF and 100 pA | at most 400 e (ss_hot) | 0.5 us | | 313.8 e (ss_hot) | yes |
-| ENC, stretch | at most 200 e (tt) | 2 us | 240.8 e | | no |
-| CSA phase margin, 1 to 5 pF | at least 55 deg | both | 88.0 deg (1 pF, 2 us) | 81.4 deg (ss_cold, 1 pF, 2 us) | yes |
+| peak amplitude, 40,000 e | 240 to 360 mV | 2 us | 292.3 mV | 269.0 mV (ss_cold), 302.0 mV (ff_hot) | yes |
+| peak amplitude, 40,000 e | 240 to 360 mV | 0.5 us | 288.9 mV | 264.4 mV (ss_cold), 296.9 mV (ff_hot) | yes |
+| peaking time | 1500 to 2500 ns | 2 us | 1902 ns | 1631 ns (ff_cold), 2202 ns (ss_hot) | yes |
+| peaking time | 375 to 625 ns | 0.5 us | 499 ns | 442 ns (ff_cold), 566 ns (ss_hot) | yes |
+| undershoot, 40,000 e | at most 3 % | 2 us | 0.21 % | 0.22 % (ss_hot) | yes |
+| undershoot, 4,000 e | at most 3 % | 2 us | 0.27 % | 0.36 % (ff_hot) | yes |
+| undershoot, 40,000 e | at most 3 % | 0.5 us | 0.00 % | 0.02 % (ss_cold) | yes |
+| undershoot, 4,000 e | at most 3 % | 0.5 us | 0.18 % | 0.25 % (ff_hot) | yes |
+| ENC, 3 pF and 100 pA | at most 300 e (ss_hot) | 2 us | | 252.0 e (ss_hot) | yes |
+| ENC, 3 pF and 100 pA | at most 400 e (ss_hot) | 0.5 us | | 314.7 e (ss_hot) | yes |
+| ENC, stretch | at most 200 e (tt) | 2 us | 237.3 e | | no |
+| CSA phase margin, 1 to 5 pF | at least 55 deg | both | 87.9 deg (1 pF, 2 us) | 81.4 deg (ss_cold, 1 pF, 2 us) | yes |
 | shaper phase margin | at least 55 deg | both | 106.0 deg (0.5 us) | 101.8 deg (ff_cold, 0.5 us) | yes |
-| integrator phase margin | at least 55 deg | both | 82.2 deg (0.5 us) | 81.1 deg (ff_hot, 0.5 us) | yes |
-| replica phase margin | at least 55 deg | both | 96.1 deg | 95.4 deg (ss_hot) | yes |
+| integrator phase margin | at least 55 deg | both | 82.1 deg (0.5 us) | 80.9 deg (ff_hot, 0.5 us) | yes |
+| replica phase margin | at least 55 deg | both | 96.2 deg | 95.4 deg (ss_hot) | yes |
 | restorer phase margin | at least 55 deg | both | 89.9 deg | 89.8 deg (ff_hot, 2 us) | yes |
-| start-up, peak 5 ms after the supply ramp | 240 to 360 mV | 2 us | 290.2 mV | 267.4 mV (ss_cold), 302.7 mV (ff_hot) | yes |
-| power, idle | at most 0.72 mW (tt) | 0.5 us | 0.617 mW | | yes |
-| undershoot, 20 mismatch samples | at most 3 % | 0.5 us | | 0.76 % | yes |
-| output baseline, 20 mismatch samples (project row) | 0.3 to 0.6 V | 0.5 us | | 325 to 410 mV | yes |
-| peak, 20 mismatch samples (project row) | 240 to 360 mV | 0.5 us | | 268.0 to 308.2 mV | yes |
-| baseline spread, stretch | none | 0.5 us | 22.4 mV sigma | | |
-| INL, 4,000 to 40,000 e, stretch | at most 1 % | both | 0.10 % | | yes |
-| transconductor unit error at 135 mV (project row) | at most 2 % | | 1.33 % | 2.67 % (ss_hot) | no |
-| transconductor unit error at 353 mV (project row) | at most 2 % | | 0.72 % | 1.47 % (ss_cold) | yes |
-| model agreement | at most 5 % | 2 us | 0.44 % | 1.12 % (ss_hot) | yes |
-| model agreement | at most 5 % | 0.5 us | 0.38 % | 2.04 % (ss_hot) | yes |
-| model's own peak (project rows) | 240 to 360 mV | both | 289.0 mV, 287.7 mV | 265.8 mV (ss_cold), 302.8 mV (ff_hot) | yes |
+| start-up, peak 5 ms after the supply ramp | 240 to 360 mV | 2 us | 292.3 mV | 268.6 mV (ss_cold), 302.0 mV (ff_hot) | yes |
+| power, idle | at most 0.72 mW (tt) | 0.5 us | 0.616 mW | | yes |
+| undershoot, 20 mismatch samples | at most 3 % | 0.5 us | | 0.78 % | yes |
+| output baseline, 20 mismatch samples (project row) | 0.3 to 0.6 V | 0.5 us | | 347 to 436 mV | yes |
+| output baseline, 20 mismatch samples at ss_cold and ff_hot (project row) | 0.3 to 0.6 V | both | | 312 mV (ss_cold) to 473 mV (ff_hot) | yes |
+| peak, 20 mismatch samples (project row) | 240 to 360 mV | 0.5 us | | 282.8 to 293.1 mV | yes |
+| peak, mean and 3 sd of 20 mismatch samples (project rows) | 240 to 360 mV | both | | 252.6 mV (ss_cold, 0.5 us), 313.3 mV (ff_hot, 2 us) | yes |
+| peaking time, mean and 3 sd of 20 mismatch samples (project row) | 1500 to 2500 ns | 2 us | | 1634 ns (ff_hot), 2248 ns (ss_cold) | yes |
+| peaking time, mean and 3 sd of 20 mismatch samples (project row) | 375 to 625 ns | 0.5 us | | 438 ns (ff_hot), 581 ns (ss_cold) | yes |
+| baseline spread, stretch | none | 0.5 us | 23.3 mV sigma | | |
+| INL, 4,000 to 40,000 e, stretch | at most 1 % | both | 0.09 % | | yes |
+| transconductor unit error at 135 mV (project row) | at most 2 % | | 1.32 % | 2.55 % (ss_cold) | no |
+| transconductor unit error at 353 mV (project row) | at most 2 % | | 0.83 % | 1.54 % (ss_cold) | yes |
+| model agreement | at most 5 % | 2 us | 0.34 % | 1.58 % (ss_hot) | yes |
+| model agreement | at most 5 % | 0.5 us | 0.50 % | 2.57 % (ss_hot) | yes |
+| model's own peak (project rows) | 240 to 360 mV | both | 291.3 mV, 290.3 mV | 268.8 mV (ss_cold), 301.7 mV (ff_hot) | yes |
+
+### Margin under mismatch
+
+The windows of the peak and the peaking time hold at the mean and three standard deviations of 20 fixed-seed
+mismatch samples at ss_cold and ff_hot, where their extremes fall, on both ranges. These are the project rows of
+the same run, on the short `peak` bench (one 40,000 electron pulse to the end of its peaking-time window) with the
+extracted core.
+
+| figure | range | corner | mean | sd | mean - 3 sd | mean + 3 sd | limit |
+|---|---|---|---|---|---|---|---|
+| peak amplitude (mV) | 2 us | ss_cold | 267.8 | 4.67 | 253.8 | 281.9 | 240 to 360 |
+| peak amplitude (mV) | 2 us | ff_hot | 300.9 | 4.15 | 288.4 | 313.3 | 240 to 360 |
+| peak amplitude (mV) | 0.5 us | ss_cold | 262.9 | 3.40 | 252.6 | 273.1 | 240 to 360 |
+| peak amplitude (mV) | 0.5 us | ff_hot | 295.7 | 3.23 | 286.0 | 305.4 | 240 to 360 |
+| peaking time (ns) | 2 us | ss_cold | 2197 | 17.1 | 2145 | 2248 | 1500 to 2500 |
+| peaking time (ns) | 2 us | ff_hot | 1666 | 10.7 | 1634 | 1698 | 1500 to 2500 |
+| peaking time (ns) | 0.5 us | ss_cold | 564.1 | 5.59 | 547.3 | 580.8 | 375 to 625 |
+| peaking time (ns) | 0.5 us | ff_hot | 448.7 | 3.52 | 438.1 | 459.3 | 375 to 625 |
+
+Every sample's baseline lies between 312 and 473 mV at those corners. At the crossings where the peaking time's
+extremes fall, `make crossings_mismatch` (schematic) gives 1578 to 2329 ns on the 2 us range, 422.5 to 584.2 ns on
+the 0.5 us range and 265.3 to 315.8 mV of peak at three standard deviations. The design review gives the
+mismatch budget that led there.
 
 The same run's `signoff run signoff/csa.toml` ends SIGNOFF PASS: DRC and LVS of the drawn core are clean, its
 extracted loop keeps at least 81.4 degrees of phase margin with a 1 pF sensor, and the planted layout fault is
@@ -131,7 +158,7 @@ The tests run the measurement code's tcltest suite and then `signoff run` on eac
 samples and prints its verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 item that failed is listed in `signoff/pending`, the list of what is not met or not built yet, which CI prints.
 ngspice, tclsh, Magic, netgen and the SKY130 kit under `$PDK_ROOT` are needed too. One run of `.ci/run` on a clean
-clone took 11.4 minutes of wall time on 8 cores and 69 minutes of CPU time.
+clone took 24.5 minutes of wall time on 8 cores, beside one other simulation job, and 129 minutes of CPU time.
 
 Runs too long for CI have their own configurations under `runs/` and are recorded in `doc/records.rst`:
 
