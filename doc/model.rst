@@ -130,8 +130,8 @@ percent of the latter, the model's peaks and peaking times, and the chain's (``c
 Agreement
 ---------
 
-The figures come from one ``make test`` run of ``.ci/run`` on a clean clone, with the extracted core in
-the chain and every other cell from its schematic. The error is the model's peak against the transistors' for
+The figures come from one ``make test`` run of ``.ci/run`` on a clean clone of the present design, with the
+extracted core in the chain and every other cell from its schematic. The error is the model's peak against the transistors' for
 40,000 electrons, and the specification's limit is 5 %. The model's own peaks hold the project rows
 ``model_peak_2us`` and ``model_peak_0p5us`` (240 to 360 mV) at every corner.
 
@@ -145,30 +145,30 @@ the chain and every other cell from its schematic. The error is the model's peak
      - model peak, 2 us
      - model peak, 0.5 us
    * - tt
-     - 0.44 %
-     - 0.38 %
-     - 289.0 mV
-     - 287.7 mV
+     - 0.34 %
+     - 0.50 %
+     - 291.3 mV
+     - 290.3 mV
    * - ss_hot
-     - 1.12 %
-     - 2.04 %
-     - 278.3 mV
-     - 277.5 mV
+     - 1.58 %
+     - 2.57 %
+     - 274.4 mV
+     - 273.5 mV
    * - ss_cold
-     - 0.01 %
-     - 1.15 %
-     - 267.7 mV
-     - 265.8 mV
+     - 0.46 %
+     - 1.66 %
+     - 270.2 mV
+     - 268.8 mV
    * - ff_cold
-     - 0.62 %
-     - 0.61 %
-     - 289.6 mV
-     - 289.4 mV
+     - 0.60 %
+     - 0.65 %
+     - 298.0 mV
+     - 298.3 mV
    * - ff_hot
-     - 0.05 %
-     - 0.23 %
-     - 302.8 mV
-     - 296.8 mV
+     - 0.07 %
+     - 0.34 %
+     - 301.7 mV
+     - 295.9 mV
 
 The csa's open-loop gain decides the agreement on the 0.5 us range. Every other stage is fitted against the
 current into ``in``, which already has the sensor's share taken off, so a model with an ideal virtual ground
@@ -176,7 +176,7 @@ takes the whole charge within nanoseconds and peaks high and early. Its error th
 Cf), which is four times larger on the 0.5 us range than on the 2 us range, and largest at ff_hot, where the
 gain falls to about 430 against 715 at tt. The chain's pulse for 4,000 electrons, scaled by ten, stays within
 0.2 % of its pulse for 40,000 at ``sh`` and ``s2``, so no large-signal effect enters. The model's 0.5 us
-peaking time lies 1.4 to 1.7 % after the chain's at every corner. The design failures give the earlier fits.
+peaking time lies 1.5 to 1.9 % after the chain's at every corner. The design failures give the earlier fits.
 
 Pulse trains
 ------------
