@@ -158,7 +158,7 @@ The tests run the measurement code's tcltest suite and then `signoff run` on eac
 samples and prints its verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 item that failed is listed in `signoff/pending`, the list of what is not met or not built yet, which CI prints.
 ngspice, tclsh, Magic, netgen and the SKY130 kit under `$PDK_ROOT` are needed too. One run of `.ci/run` on a clean
-clone took 24.5 minutes of wall time on 8 cores, beside one other simulation job, and 129 minutes of CPU time.
+clone took 15.6 minutes of wall time on 8 cores and 97 minutes of CPU time.
 
 Runs too long for CI have their own configurations under `runs/` and are recorded in `doc/records.rst`:
 
