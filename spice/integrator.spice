@@ -56,7 +56,7 @@ xsecondcap s2 vss sky130_fd_pr__cap_mim_m3_1 w=20.98 l=20.98 m=2 mult=2
 * Each adds 5 % to its stage's capacitance on the 2 us range alone. With Rs 5 % longer, the 2 us peaking time
 * moves 5 % later at the same gain, which centres the range's extremes under mismatch and at the crossings.
 xfirstcap_range s1 s1_range sky130_fd_pr__cap_mim_m3_1 w=9.43 l=9.43 $ 0.18 pF
-xfirstcap_switch s1_range rng_b vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ under 0.5 ns with its capacitor at ss_cold
+xfirstcap_switch s1_range rng_b vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low Vt, its source at vss, so it closes fully at 1.62 V
 xsecondcap_range s2 s2_range sky130_fd_pr__cap_mim_m3_1 w=6.67 l=6.67 $ 0.09 pF
 xsecondcap_switch s2_range rng_b vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
