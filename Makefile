@@ -6,7 +6,7 @@ COUNT_RATE_DIR := build/signoff/count_rate/spec/count_rate/tt
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all plotter pulse layout model picture corners area test unit signoff crossings crossings_mismatch sink_current input_offset range_change linearity_record noise_record count_rate runs clean
+.PHONY: all plotter pulse layout model picture corners area test unit signoff crossings crossings_mismatch sink_current input_offset range_change linearity_record noise_record count_rate kickback runs clean
 
 all: pulse
 
@@ -53,7 +53,7 @@ signoff: layout model
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # runs too long for CI, each with its own configuration under runs/
-runs: crossings sink_current input_offset range_change linearity_record noise_record count_rate crossings_mismatch
+runs: crossings sink_current input_offset range_change linearity_record noise_record count_rate crossings_mismatch kickback
 
 crossings:
 	$(SIGNOFF) run runs/crossings.toml -j 2 -v
@@ -69,6 +69,9 @@ input_offset:
 
 range_change:
 	$(SIGNOFF) run runs/range_change.toml -j 2 -v
+
+kickback:
+	$(SIGNOFF) run runs/kickback.toml -j 2 -v
 
 linearity_record:
 	$(SIGNOFF) run runs/linearity_record.toml -j 2 -v

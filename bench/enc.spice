@@ -4,6 +4,7 @@ hunshape enc: gain per electron from a transient, then output noise from 1 Hz
 .include $ROOT/spice/hunshape.spice
 
 .param rng=0
+.param code=0
 .param cdet=3p
 .param electron=1.602176634e-19
 .param tpeak={rng > 0.5 ? 0.5u : 2u}
@@ -31,8 +32,13 @@ ileak 0 in 100p
 rshot in shot_block 517.4meg tc1=3.3317e-3
 cshot shot_block 0 1u
 
-xdut in out rng iref vdd vss hunshape
+xdut in out rng thr0 thr1 thr2 thr3 release hit held iref vdd vss hunshape
 vss vss 0 0
+
+* release pin low through 1 kohm
+vrelease release_source 0 0
+rrelease release_source release 1k
+.include $ROOT/bench/pins.spice
 xload out vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 
 .control

@@ -4,6 +4,7 @@ hunshape linearity_record: peaks from 1,000 to 80,000 electrons, then 400,000 el
 .include $ROOT/spice/hunshape.spice
 
 .param rng=0
+.param code=0
 .param cdet=3p
 .param electron=1.602176634e-19
 .param tpeak={rng > 0.5 ? 0.5u : 2u}
@@ -82,8 +83,13 @@ rpace_over pace_over 0 1meg
 vpace_after pace_after 0 pulse(0 1 {tafter-1.1u} {tpace} {tpace} {tpace} {4*tpace} {(gap+1.1u)/(4*tpace)})
 rpace_after pace_after 0 1meg
 
-xdut in out rng iref vdd vss hunshape
+xdut in out rng thr0 thr1 thr2 thr3 release hit held iref vdd vss hunshape
 vss vss 0 0
+
+* release pin low through 1 kohm
+vrelease release_source 0 0
+rrelease release_source release 1k
+.include $ROOT/bench/pins.spice
 
 * sampling capacitor of the ADC, 2 pF
 xload out vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47

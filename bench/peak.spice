@@ -1,15 +1,17 @@
-hunshape peak: one 40,000 electron pulse, recorded to the end of its peaking-time window
+hunshape peak: one pulse, 40,000 electrons unless set, recorded to the end of its peaking-time window
 
 .include $ROOT/spice/integrator.spice
 .include $ROOT/spice/hunshape.spice
 
 .param rng=0
+.param code=0
+.param charge=40000
 .param cdet=3p
 .param electron=1.602176634e-19
 .param tpeak={rng > 0.5 ? 0.5u : 2u}
 .param tfirst={2.5*tpeak}
 .param tstop={tfirst + 1.5*tpeak}
-.param vfirst={40000*electron/cdet}
+.param vfirst={charge*electron/cdet}
 .csparam tstop={tstop}
 .csparam tmax={tpeak/200}
 .csparam tfirst={tfirst}
@@ -28,8 +30,13 @@ rcharge qstep plate 50
 csensor plate in {cdet}
 ileak 0 in 100p
 
-xdut in out rng iref vdd vss hunshape
+xdut in out rng thr0 thr1 thr2 thr3 release hit held iref vdd vss hunshape
 vss vss 0 0
+
+* release pin low through 1 kohm
+vrelease release_source 0 0
+rrelease release_source release 1k
+.include $ROOT/bench/pins.spice
 
 * sampling capacitor of the ADC, 2 pF
 xload out vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47

@@ -3,6 +3,7 @@ hunshape range_change: 40,000 electron pulses before and after the range pin tog
 .include $ROOT/spice/integrator.spice
 .include $ROOT/spice/hunshape.spice
 
+.param code=0
 .param cdet=3p
 .param electron=1.602176634e-19
 .param step_volts={40000*electron/cdet}
@@ -30,8 +31,13 @@ rcharge qstep plate 50
 csensor plate in {cdet}
 ileak 0 in 100p
 
-xdut in out rng iref vdd vss hunshape
+xdut in out rng thr0 thr1 thr2 thr3 release hit held iref vdd vss hunshape
 vss vss 0 0
+
+* release pin low through 1 kohm
+vrelease release_source 0 0
+rrelease release_source release 1k
+.include $ROOT/bench/pins.spice
 
 * sampling capacitor of the ADC, 2 pF
 xload out vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47

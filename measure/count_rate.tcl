@@ -1,5 +1,6 @@
 source [file join [file dirname [info script]] model.tcl]
 source [file join [file dirname [info script]] pileup.tcl]
+source [file join [file dirname [info script]] hits.tcl]
 
 namespace eval count_rate {
     variable electron 1.602176634e-19
@@ -25,16 +26,16 @@ proc count_rate::train {parameters range name hits stop} {
     set charge [lindex $::argv 0]
     set tpeak [dict get $model::peaking $range]
     set points [pileup::source $hits [expr {$charge * $electron}]]
-    model::simulate [model::deck pileup $name $range 0 [list \
+    model::simulate [model::deck model/pileup $name $range 0 [list \
         \$PARAMETERS \n[fit::instance $parameters] \
         \$HITS [pileup::pwl $points] \
         \$STOP [format %.12g $stop] \
         \$STEP [format %.6g [expr {$tpeak / 25}]]]]
     set path [waveform::run_file $name.dat]
-    lassign [waveform::columns $path {time v(out) v(ndut#feedback)}] times output feedback
+    lassign [waveform::columns $path {time v(out) v(ndut#feedback) v(hit) v(vdd)}] times output feedback hit supply
     waveform::complete $times [waveform::planned_stop [waveform::run_file ${name}_stop.txt]]
     file delete $path
-    list $times $output $feedback
+    list $times $output $feedback $hit $supply
 }
 
 # Area of a pulse above its baseline over 4.5 peaking times from its edge, which the chain's pulse record
@@ -72,7 +73,7 @@ proc count_rate::run {} {
     set figures [list plan_limit_khz [expr {([dict get $parameters isat] - $leakage) / $hit_charge / 1e3}]]
 
     set table [open [waveform::run_file count_rate.txt] w]
-    puts $table "range rate_khz hits chain_shift_mv baseline_mv shift_mv wander_mv piled_pct spread_pct isolated_change_pct isolated_spread_pct feedback_peak_mv recovers"
+    puts $table "range rate_khz hits chain_shift_mv baseline_mv shift_mv wander_mv piled_pct spread_pct isolated_change_pct isolated_spread_pct feedback_peak_mv recovers counted_pct"
     foreach range {0 1} {
         set label [dict get $model::labels $range]
         set tpeak [dict get $model::peaking $range]
@@ -85,7 +86,7 @@ proc count_rate::run {} {
         set model_area [area $times $output $pulse [expr {$hit + 10e-9}] $tpeak]
 
         # the transistor chain's pulse, for the shift that its area sets
-        model::simulate [model::deck chain_pulse chain_$label $range]
+        model::simulate [model::deck model/chain_pulse chain_$label $range]
         lassign [waveform::record chain_$label] times output edge
         set chain_pulse [waveform::pulse $times $output [lindex $times 0] $edge [lindex $times end]]
         set chain_area [area $times $output $chain_pulse $edge $tpeak]
@@ -99,7 +100,7 @@ proc count_rate::run {} {
             incr rung
             set name train_${label}_[label $rate]
             set hits [pileup::hits $rate $start $stop [expr {$seed + 100 * $range + $rung}]]
-            lassign [train $parameters $range $name $hits $stop] times output feedback
+            lassign [train $parameters $range $name $hits $stop] times output feedback hit supply
             set rest [waveform::mean $times $output [expr {0.5 * $start}] $start]
             set result [pileup::train $times $output $hits $tpeak $settle $rest $single]
             set feedback_peak [expr {1e3 * [tcl::mathfunc::max {*}$feedback]}]
@@ -116,8 +117,13 @@ proc count_rate::run {} {
             set recovers [dict get $result recovers]
             set tag ${label}_[label $rate]
             set chain_shift [expr {-1e3 * $rate * $chain_area}]
+
+            # edges on hit against the hits injected after the train has settled
+            set injected [llength [lmap time $hits {expr {$time >= $settle ? $time : [continue]}}]]
+            set edges [llength [dict get [hits::count $times $hit $supply $settle $stop] edges]]
+            set counted [expr {100.0 * $edges / $injected}]
             lappend figures recovers_$tag $recovers feedback_peak_${tag}_mv $feedback_peak \
-                chain_shift_${tag}_mv $chain_shift
+                chain_shift_${tag}_mv $chain_shift counted_${tag}_pct $counted
             set row [list $label [format %g [expr {$rate / 1e3}]] [dict get $result hits] [format %.4g $chain_shift]]
             if {[dict exists $result baseline]} {
                 set isolated [expr {$single * (1 + 0.01 * [dict get $result isolated_change_pct])}]
@@ -136,7 +142,7 @@ proc count_rate::run {} {
             } else {
                 lappend row - - - - - - -
             }
-            lappend row [format %.4g $feedback_peak] $recovers
+            lappend row [format %.4g $feedback_peak] $recovers [format %.4g $counted]
             puts $table [join $row " "]
             flush $table
 

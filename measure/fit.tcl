@@ -380,3 +380,32 @@ proc fit::error_pct {model transistors} {
     }
     expr {100.0 * abs($model - $transistors) / $transistors}
 }
+
+# The threshold of each code from the threshold bench's log, as a line in (code + 1) by least squares
+proc fit::threshold {path} {
+    set heights [dict create]
+    foreach {- code value} [regexp -all -line -inline {^threshold_(\d+)_mv = (\S+)$} [waveform::text $path]] {
+        dict set heights $code [expr {1e-3 * [waveform::number $value]}]
+    }
+    set sums [dict create x 0.0 y 0.0 xx 0.0 xy 0.0]
+    for {set code 0} {$code < 16} {incr code} {
+        if {![dict exists $heights $code]} {
+            error "$path gives no threshold for code $code"
+        }
+        set x [expr {$code + 1.0}]
+        set y [dict get $heights $code]
+        dict set sums x [expr {[dict get $sums x] + $x}]
+        dict set sums y [expr {[dict get $sums y] + $y}]
+        dict set sums xx [expr {[dict get $sums xx] + $x * $x}]
+        dict set sums xy [expr {[dict get $sums xy] + $x * $y}]
+    }
+    dict with sums {
+        set unit [expr {(16 * $xy - $x * $y) / (16 * $xx - $x * $x)}]
+        set zero [expr {($y - $unit * $x) / 16}]
+    }
+    if {$unit <= 0} {
+        error "$path gives a threshold that falls with the code"
+    }
+    dict create threshold_unit $unit threshold_zero $zero
+}
+

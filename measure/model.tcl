@@ -15,15 +15,15 @@ proc model::setting {name} {
     return $::env($name)
 }
 
-# A deck is a template under bench/model with the corner's header, and the cells where it simulates them,
-# after its title line.
+# A deck is a bench under bench/, named without its extension, with the corner's header, and the cells where
+# it simulates them, after its title line.
 proc model::deck {template run range {cells 1} {replacements {}}} {
     variable root
-    set text [waveform::text [file join $root bench model $template.spice]]
+    set text [waveform::text [file join $root bench $template.spice]]
     set lines [split $text \n]
     set body [join [lrange $lines 1 end] \n]
     if {![regsub -line {^\.param rng=0$} $body ".param rng=$range" body]} {
-        error "bench/model/$template.spice sets no range"
+        error "bench/$template.spice sets no range"
     }
     set body [string map [list \$ROOT $root \$RUN $run {*}$replacements] $body]
     set includes [list ".include \"[setting SIGNOFF_HEADER]\""]
@@ -63,26 +63,54 @@ proc model::fit {} {
     variable peaking
     set celsius [waveform::number [setting SIGNOFF_TEMP]]
 
-    simulate [deck feedback_dc feedback 0]
+    simulate [deck model/feedback_dc feedback 0]
     set feedback [fit::feedback [waveform::run_file feedback.dat] $celsius]
-    simulate [deck unit_dc unit 0]
+    simulate [deck model/unit_dc unit 0]
     set limits [dict create wide [fit::limit [waveform::run_file unit_wide.dat]] \
         narrow [fit::limit [waveform::run_file unit_narrow.dat]]]
     set ranges {}
     foreach range {0 1} {
-        simulate [deck chain_ac response_rng$range $range]
+        simulate [deck model/chain_ac response_rng$range $range]
         lappend ranges [fit::stages [waveform::run_file response_rng$range.dat] [dict get $peaking $range] $pole_zero_ratio]
     }
     set levels [fit::levels [waveform::run_file response_rng0_levels.txt]]
-    simulate [deck follower_dc follower 0]
+    simulate [deck model/follower_dc follower 0]
     set floor [fit::floor [waveform::run_file follower.dat] [dict get $levels s2]]
     set parameters [fit::parameters $feedback $limits $levels $ranges $floor]
+    simulate [deck threshold_dc threshold 0]
+    set parameters [dict merge $parameters [fit::threshold [waveform::run_file threshold.log]]]
     set channel [open [waveform::run_file parameters.txt] w]
     dict for {name value} $parameters {
         puts $channel "$name = [format %.8g $value]"
     }
     close $channel
     return $parameters
+}
+
+proc model::charge_edge {pulse} {
+    expr {[dict get $pulse peak_time] - [dict get $pulse peaking_time]}
+}
+
+# time of hit's first rise through half the supply after the charge, and held's top above its level before it
+proc model::hit_and_held {run edge} {
+    lassign [waveform::columns [waveform::run_file $run.dat] {time v(hit) v(held) v(vdd)}] times hit held supply
+    set rise {}
+    set previous {}
+    foreach time $times level $hit full $supply {
+        set above [expr {$level - 0.5 * $full}]
+        if {$time > $edge && $previous ne {} && [lindex $previous 1] < 0 && $above >= 0} {
+            lassign $previous before below
+            set rise [expr {$before + ($time - $before) * $below / ($below - $above)}]
+            break
+        }
+        set previous [list $time $above]
+    }
+    if {$rise eq {}} {
+        error "hit never rises after the charge in $run.dat"
+    }
+    set rest [waveform::mean $times $held [expr {$edge - $waveform::baseline_window}] $edge]
+    set top [tcl::mathfunc::max {*}$held]
+    list [expr {$rise - $edge}] [expr {$top - $rest}]
 }
 
 proc model::run {} {
@@ -98,14 +126,20 @@ proc model::run {} {
     set errors {}
     foreach range {0 1} {
         set label [dict get $labels $range]
-        simulate [deck model_pulse model_rng$range $range 0 \
+        simulate [deck model/model_pulse model_rng$range $range 0 \
             [list \$PARAMETERS \n[fit::instance $parameters]]]
-        simulate [deck chain_pulse chain_rng$range $range]
+        simulate [deck model/chain_pulse chain_rng$range $range]
         set model [waveform::single_pulse model_rng$range]
         set chain [waveform::single_pulse chain_rng$range]
         set model_mv [expr {1e3 * [dict get $model amplitude]}]
         set chain_mv [expr {1e3 * [dict get $chain amplitude]}]
         lappend errors error_${label}_pct [fit::error_pct $model_mv $chain_mv]
+        lassign [hit_and_held model_rng$range [charge_edge $model]] model_delay model_held
+        lassign [hit_and_held chain_rng$range [charge_edge $chain]] chain_delay chain_held
+        lappend errors held_error_${label}_pct [fit::error_pct $model_held $chain_held] \
+            hit_shift_${label}_ns [expr {1e9 * abs($model_delay - $chain_delay)}]
+        lappend figures held_${label}_mv [expr {1e3 * $model_held}] chain_held_${label}_mv [expr {1e3 * $chain_held}] \
+            hit_${label}_ns [expr {1e9 * $model_delay}] chain_hit_${label}_ns [expr {1e9 * $chain_delay}]
         lappend figures peak_${label}_mv $model_mv chain_peak_${label}_mv $chain_mv \
             tpeak_${label}_ns [expr {1e9 * [dict get $model peaking_time]}] \
             chain_tpeak_${label}_ns [expr {1e9 * [dict get $chain peaking_time]}]

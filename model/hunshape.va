@@ -4,12 +4,16 @@
 // Every parameter is an instance parameter, so that the fitted values of each corner are set on the instance line.
 `define instance (*type="instance"*)
 
-module hunshape(in, out, rng, iref, vdd, vss);
-    inout in, out, rng, iref, vdd, vss;
-    electrical in, out, rng, iref, vdd, vss;
+// release is a keyword of the language, so the release pin is release_pin here.
+module hunshape(in, out, rng, thr0, thr1, thr2, thr3, release_pin, hit, held, iref, vdd, vss);
+    inout in, out, rng, thr0, thr1, thr2, thr3, release_pin, hit, held, iref, vdd, vss;
+    electrical in, out, rng, thr0, thr1, thr2, thr3, release_pin, hit, held, iref, vdd, vss;
 
     // state of each stage, relative to its rest level
     electrical amplifier, feedback, shaper, shaper_late, first, first_late, second, second_late, restore;
+
+    // baseline holder, comparator state, release state and hold node, absolute above vss
+    electrical holder, decision, released, peak;
 
     // charge amplifier
     `instance parameter real va = 1.2 from (0:inf);
@@ -61,6 +65,24 @@ module hunshape(in, out, rng, iref, vdd, vss);
     `instance parameter real output_resistance = 2e3 from (0:inf);
     `instance parameter real floor_width = 0.06 from (0:inf);
 
+    // threshold, baseline holder and comparator
+    `instance parameter real threshold_unit = 9.08e-3 from (0:inf);
+    `instance parameter real threshold_zero = 0;
+    `instance parameter real holder_slew = 490 from (0:inf);
+    `instance parameter real holder_width = 0.086 from (0:inf);
+    `instance parameter real hysteresis = 2.9e-3 from [0:inf);
+    `instance parameter real comparator_width = 1e-3 from (0:inf);
+    `instance parameter real comparator_delay = 45e-9 from (0:inf);
+    `instance parameter real hit_resistance = 2e3 from (0:inf);
+
+    // peak hold
+    `instance parameter real hold_tau = 36e-9 from (0:inf);
+    `instance parameter real hold_width = 0.2e-3 from (0:inf);
+    `instance parameter real hold_droop = 1 from (0:inf);
+    `instance parameter real release_delay = 100e-9 from (0:inf);
+    `instance parameter real release_tau = 100e-9 from (0:inf);
+    `instance parameter real held_resistance = 1e3 from (0:inf);
+
     // supply and reference
     `instance parameter real supply_current = 190e-6 from [0:inf);
     `instance parameter real reference_resistance = 500e3 from (0:inf);
@@ -68,6 +90,7 @@ module hunshape(in, out, rng, iref, vdd, vss);
     real select, csa_gain, csa_tau, cf, rs, cs, gain1, gain2, tau1, tau2, delay_shaper, delay1, delay2;
     real sensed, discharge, overflow, excess, pole_zero_current;
     real first_drive, first_load, second_drive, second_load, follower_line;
+    real code, threshold, charging, release_level;
 
     analog begin
         // range selection, smooth in the range pin
@@ -128,6 +151,35 @@ module hunshape(in, out, rng, iref, vdd, vss);
         // follower on the sampling load, bending onto its floor at vss as the sink leaves saturation
         follower_line = follower_gain * (vb + V(second_late)) - follower_offset;
         I(out, vss) <+ (V(out, vss) - floor_width * ln(1 + limexp(follower_line / floor_width))) / output_resistance;
+
+        // The holder slews at holder_slew beyond some holder_width from out, so a pulse moves it little and
+        // nothing stops it for long.
+        I(holder) <+ ddt(V(holder)) - holder_slew * tanh((V(out, vss) - V(holder)) / holder_width);
+
+        // threshold of the code on the pins
+        code = 0;
+        code = code + 0.5 * (1 + tanh((V(thr0, vss) - 0.5 * V(vdd, vss)) / 0.05));
+        code = code + 1.0 * (1 + tanh((V(thr1, vss) - 0.5 * V(vdd, vss)) / 0.05));
+        code = code + 2.0 * (1 + tanh((V(thr2, vss) - 0.5 * V(vdd, vss)) / 0.05));
+        code = code + 4.0 * (1 + tanh((V(thr3, vss) - 0.5 * V(vdd, vss)) / 0.05));
+        threshold = threshold_zero + threshold_unit * (code + 1);
+
+        // comparator, its own state shifting the threshold by half the hysteresis either way
+        I(decision) <+ comparator_delay * ddt(V(decision)) + V(decision)
+            - tanh((V(out, vss) - V(holder) - threshold + 0.5 * hysteresis * V(decision)) / comparator_width);
+        I(hit, vss) <+ (V(hit, vss) - 0.5 * V(vdd, vss) * (1 + V(decision))) / hit_resistance;
+
+        // release pin, slowed as inside the cell
+        release_level = 0.5 * (1 + tanh((V(release_pin, vss) - 0.5 * V(vdd, vss)) / 0.05));
+        I(released) <+ release_delay * ddt(V(released)) + V(released) - release_level;
+
+        // The hold node charges only towards a higher out, droops slowly, and while released returns to the
+        // holder's level.
+        charging = V(out, vss) - V(peak);
+        charging = charging > 30 * hold_width ? charging : hold_width * ln(1 + exp(charging / hold_width));
+        I(peak) <+ ddt(V(peak)) - (1 - V(released)) * charging / hold_tau + hold_droop
+            + V(released) * (V(peak) - V(holder)) / release_tau;
+        I(held, vss) <+ (V(held, vss) - V(peak)) / held_resistance;
 
         // supply and reference
         I(vdd, vss) <+ supply_current;

@@ -78,15 +78,7 @@ proc compare {path index amplitude peaking residue {share 1e-5}} {
         [near [dict get $pulse residue] $residue 1e-3]
 }
 
-# A script runs as signoff runs it, from the project's root with SIGNOFF_DIR naming a run folder
-# that holds copies of the cases.
-proc run {script arguments files} {
-    set directory [file join $::root build tests run]
-    file delete -force $directory
-    file mkdir $directory
-    foreach {name target} $files {
-        file copy [case $name] [file join $directory $target]
-    }
+proc execute {directory script arguments} {
     set errors [file join $::root build tests stderr]
     set ::env(SIGNOFF_DIR) $directory
     set here [pwd]
@@ -103,6 +95,40 @@ proc run {script arguments files} {
     set message [string trim [read $channel]]
     close $channel
     dict create status $status output $output message $message
+}
+
+# A script runs as signoff runs it, from the project's root with SIGNOFF_DIR naming a run folder
+# that holds copies of the cases.
+proc run {script arguments files} {
+    set directory [file join $::root build tests run]
+    file delete -force $directory
+    file mkdir $directory
+    foreach {name target} $files {
+        file copy [case $name] [file join $directory $target]
+    }
+    execute $directory $script $arguments
+}
+
+# As run, with the run's files written from texts rather than copied from cases
+proc run_texts {script arguments texts} {
+    set directory [file join $::root build tests texts]
+    file delete -force $directory
+    file mkdir $directory
+    dict for {name text} $texts {
+        set channel [open [file join $directory $name] w]
+        puts -nonewline $channel $text
+        close $channel
+    }
+    execute $directory $script $arguments
+}
+
+# A record as wrdata writes it, from a header and a command giving each time's row
+proc record_text {header times row} {
+    set lines [list $header]
+    foreach time $times {
+        lappend lines [join [concat [format %.9e $time] [lmap value [apply $row $time] {format %.9e $value}]] " "]
+    }
+    return "[join $lines \n]\n"
 }
 
 proc figures {result} {

@@ -125,6 +125,62 @@ test peak-two-edges {a record with two charges fails} -body {
     list [catch {waveform::single_pulse pulse} message] [string match {*holds 2 charge edges where one was injected} $message]
 } -result {1 1}
 
+# threshold and hit
+
+proc threshold_log {unit zero codes} {
+    set path [file join $::root build tests threshold.log]
+    set channel [open $path w]
+    puts $channel "Circuit: hunshape threshold_dc"
+    foreach code $codes {
+        puts $channel "threshold_${code}_mv = [format %.6g [expr {1e3 * ($zero + $unit * ($code + 1))}]]"
+    }
+    puts $channel "step_min_mv = 9"
+    close $channel
+    return $path
+}
+
+test fit-threshold {a line of 9 mV a code less 0.2 mV comes back in either order of the codes} -body {
+    set forward [fit::threshold [threshold_log 9e-3 -0.2e-3 {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}]]
+    set backward [fit::threshold [threshold_log 9e-3 -0.2e-3 {15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0}]]
+    list [relative [dict get $forward threshold_unit] 9e-3 1e-6] [near [dict get $forward threshold_zero] -0.2e-3 1e-9] \
+        [relative [dict get $backward threshold_unit] 9e-3 1e-6]
+} -result {ok ok ok}
+
+test fit-threshold-missing {a log without code 12 fails} -body {
+    fit::threshold [threshold_log 9e-3 0 {0 1 2 3 4 5 6 7 8 9 10 11 13 14 15}]
+} -returnCodes error -match glob -result {*gives no threshold for code 12}
+
+test fit-threshold-falling {a threshold that falls with the code fails} -body {
+    fit::threshold [threshold_log -9e-3 0.2 {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}]
+} -returnCodes error -match glob -result {*falls with the code}
+
+proc hit_record {rise} {
+    set directory [file join $::root build tests run]
+    file delete -force $directory
+    file mkdir $directory
+    set ::env(SIGNOFF_DIR) $directory
+    set times {}
+    for {set step 0} {$step <= 1000} {incr step} {
+        lappend times [expr {$step * 10e-9}]
+    }
+    set row [list time [format {list [expr {$time < %s ? 0.0 : ($time < %s + 20e-9 ? 1.8 * ($time - %s) / 20e-9 : 1.8)}] \
+        [expr {0.39 + ($time < 3e-6 ? 0.0 : 0.25)}] 1.8} $rise $rise $rise]]
+    set channel [open [file join $directory hit.dat] w]
+    puts -nonewline $channel [record_text "time v(hit) v(held) v(vdd)" $times $row]
+    close $channel
+}
+
+test hit-and-held {hit crossing half the supply 1.055 us after the charge, held 250 mV over its rest} -body {
+    hit_record 3.045e-6
+    lassign [model::hit_and_held hit 2e-6] delay held
+    list [near $delay 1.055e-6 1e-12] [near $held 0.25 1e-9]
+} -result {ok ok}
+
+test hit-never {a hit that rises only before the charge fails} -body {
+    hit_record 1e-6
+    model::hit_and_held hit 2e-6
+} -returnCodes error -result {hit never rises after the charge in hit.dat}
+
 # command
 
 test model-no-corner {the bench fails when signoff gives it no corner} -body {

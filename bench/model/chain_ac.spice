@@ -4,6 +4,7 @@ hunshape model: small-signal response of every stage of the chain to a current i
 .include $ROOT/spice/hunshape.spice
 
 .param rng=0
+.param code=0
 .param cdet=3p
 
 * supply and reference
@@ -21,8 +22,13 @@ csensor plate sense {cdet}
 vsense sense in 0
 ileak 0 in 100p
 
-xdut in out rng iref vdd vss hunshape
+xdut in out rng thr0 thr1 thr2 thr3 release hit held iref vdd vss hunshape
 vss vss 0 0
+
+* release pin low through 1 kohm
+vrelease release_source 0 0
+rrelease release_source release 1k
+.include $ROOT/bench/pins.spice
 
 * sampling capacitor of the ADC, 2 pF
 xload out vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47

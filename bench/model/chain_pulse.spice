@@ -4,6 +4,7 @@ hunshape model: the chain's pulse for 40,000 electrons through a 3 pF sensor
 .include $ROOT/spice/hunshape.spice
 
 .param rng=0
+.param code=0
 .param cdet=3p
 .param electron=1.602176634e-19
 .param tpeak={rng > 0.5 ? 0.5u : 2u}
@@ -27,19 +28,24 @@ rcharge qstep plate 50
 csensor plate in {cdet}
 ileak 0 in 100p
 
-xdut in out rng iref vdd vss hunshape
+xdut in out rng thr0 thr1 thr2 thr3 release hit held iref vdd vss hunshape
 vss vss 0 0
+
+* release pin through 1 kohm, high from power-up so that held starts released
+vrelease release_source 0 pwl(0 {vdd} {tfirst/10} {vdd} {tfirst/10+10n} 0)
+rrelease release_source release 1k
+.include $ROOT/bench/pins.spice
 
 * sampling capacitor of the ADC, 2 pF
 xload out vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 
 .control
 set num_threads=1
-save v(out) v(qstep)
+save v(out) v(qstep) v(hit) v(held) v(vdd)
 tran 1n $&tstop 0 $&tmax
 set wr_singlescale
 set wr_vecnames
-wrdata $RUN.dat v(out) v(qstep)
+wrdata $RUN.dat v(out) v(qstep) v(hit) v(held) v(vdd)
 echo "stop = $&tstop" > $RUN_stop.txt
 .endc
 .end

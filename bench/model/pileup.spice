@@ -1,6 +1,7 @@
 hunshape model: the Verilog-A model under a seeded Poisson train of hits with sensor leakage
 
 .param rng=0
+.param code=0
 .param cdet=3p
 .csparam tstop=$STOP
 .csparam tmax=$STEP
@@ -22,8 +23,13 @@ $HITS
 + )
 
 .model fitted hunshape
-ndut in out rng iref vdd vss fitted $PARAMETERS
+ndut in out rng thr0 thr1 thr2 thr3 release hit held iref vdd vss fitted $PARAMETERS
 vss vss 0 0
+
+* release pin low through 1 kohm
+vrelease release_source 0 0
+rrelease release_source release 1k
+.include $ROOT/bench/pins.spice
 
 * sampling capacitor of the ADC, 2 pF
 xload out vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
@@ -33,11 +39,11 @@ xload out vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 
 .control
 set num_threads=1
-save v(out) v(ndut#feedback)
+save v(out) v(ndut#feedback) v(hit) v(vdd)
 tran 1n $&tstop 0 $&tmax
 set wr_singlescale
 set wr_vecnames
-wrdata $RUN.dat v(out) v(ndut#feedback)
+wrdata $RUN.dat v(out) v(ndut#feedback) v(hit) v(vdd)
 echo "stop = $&tstop" > $RUN_stop.txt
 .endc
 .end
