@@ -17,8 +17,16 @@ proc measure {arguments} {
     lassign [waveform::columns [waveform::run_file enc_noise.dat] {frequency onoise_spectrum}] frequencies densities
     set noise [waveform::noise_rms $frequencies $densities]
 
-    set figures [list gain_uv_per_e [expr {1e6 * $gain}] noise_uv [expr {1e6 * $noise}] \
-        enc_e [expr {$noise / $gain}]]
+    set enc [expr {$noise / $gain}]
+    set figures [list gain_uv_per_e [expr {1e6 * $gain}] noise_uv [expr {1e6 * $noise}] enc_e $enc]
+
+    # noise crossings of the threshold codes' nominal levels, (code + 1) x 1,250 electrons
+    set zero_rate [waveform::zero_rate $frequencies $densities]
+    set unit 1250.0
+    set code0_level [expr {$unit / $enc}]
+    lappend figures zero_rate_khz [expr {1e-3 * $zero_rate}] \
+        code0_noise_rate_hz [expr {$zero_rate * exp(-0.5 * $code0_level * $code0_level)}] \
+        quiet_code [waveform::quiet_code $zero_rate $enc $unit 1.0 16]
 
     # share of each poly resistor
     set shares [waveform::noise_shares [waveform::run_file enc_parts.txt]]

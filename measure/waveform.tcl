@@ -254,7 +254,8 @@ proc waveform::undershoot {times values pulse to} {
     expr {100.0 * ([dict get $pulse baseline] - $lowest) / [dict get $pulse amplitude]}
 }
 
-proc waveform::noise_rms {frequencies densities} {
+# Integral of the density squared times frequency to the given power
+proc waveform::noise_power {frequencies densities order} {
     foreach frequency $frequencies density $densities {
         if {$frequency <= 0 || $density <= 0} {
             error "noise density $density at $frequency Hz cannot follow a power law"
@@ -263,15 +264,36 @@ proc waveform::noise_rms {frequencies densities} {
     set power 0.0
     foreach f0 [lrange $frequencies 0 end-1] f1 [lrange $frequencies 1 end] \
         s0 [lrange $densities 0 end-1] s1 [lrange $densities 1 end] {
-        # The density squared is a power law between neighbouring points, so its integral over
-        # a span is the logarithmic mean of density squared times frequency, times log(f1 / f0).
-        set start [expr {$s0 * $s0 * $f0}]
-        set stop [expr {$s1 * $s1 * $f1}]
+        # The integrand is a power law between neighbouring points, so its integral over a span is the
+        # logarithmic mean of integrand times frequency, times log(f1 / f0).
+        set start [expr {$s0 * $s0 * $f0 ** (1 + $order)}]
+        set stop [expr {$s1 * $s1 * $f1 ** (1 + $order)}]
         set ratio [expr {log($stop / $start)}]
         set weight [expr {abs($ratio) < 1e-6 ? 0.5 * ($start + $stop) : ($stop - $start) / $ratio}]
         set power [expr {$power + $weight * log($f1 / $f0)}]
     }
-    expr {sqrt($power)}
+    return $power
+}
+
+proc waveform::noise_rms {frequencies densities} {
+    expr {sqrt([noise_power $frequencies $densities 0])}
+}
+
+# Rice's rate of upward zero crossings of the noise
+proc waveform::zero_rate {frequencies densities} {
+    expr {sqrt([noise_power $frequencies $densities 2] / [noise_power $frequencies $densities 0])}
+}
+
+# Lowest threshold code whose level, (code + 1) times the unit charge, the noise crosses upwards less often than
+# the given rate, by Rice's formula for Gaussian noise, or -1 when none of the codes does
+proc waveform::quiet_code {zero_rate enc unit rate codes} {
+    for {set code 0} {$code < $codes} {incr code} {
+        set level [expr {($code + 1) * $unit / $enc}]
+        if {$zero_rate * exp(-0.5 * $level * $level) < $rate} {
+            return $code
+        }
+    }
+    return -1
 }
 
 proc waveform::line {charges amplitudes} {

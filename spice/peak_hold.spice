@@ -11,7 +11,7 @@ xdetect_plus detect_left out detect_common detect_common sky130_fd_pr__pfet_01v8
 xdetect_minus detect_right held detect_common detect_common sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * pair loads, equal diodes
-* Both drains sit at one diode voltage, so the pair has no systematic offset.
+* Both drains sit at one diode voltage, so the pair's drains match at every level of out.
 xdetect_left detect_left detect_left vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdetect_right detect_right detect_right vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -37,7 +37,7 @@ xfollow_tail follow_common bp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.5
 xfollow_plus follow_left hold follow_common follow_common sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ W/L 8, weak inversion, so the drains' difference makes little offset
 xfollow_minus held held follow_common follow_common sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xfollow_diode follow_left follow_left vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low Vt puts the diode near held's baseline
-xfollow_mirror held follow_left vss vss sky130_fd_pr__nfet_01v8_lvt w=7.7 l=2 ad=2.23 as=2.23 pd=15.98 ps=15.98 $ 4 % weak, held then sits some 5 mV above the hold node at baseline, so a released held needs no slow lift
+xfollow_mirror held follow_left vss vss sky130_fd_pr__nfet_01v8_lvt w=7.85 l=2 ad=2.28 as=2.28 pd=16.28 ps=16.28 $ 2 % weak, so a released held sits within 2 mV of the detector's own level and its slow final lift stays small
 
 * release slew limit, two starved inverters
 * The pin's 10 ns edges must not reach a long line, so each stage charges 100 fF from 1 uA.

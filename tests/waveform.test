@@ -211,6 +211,24 @@ test noise-white-flicker {white plus 1/f noise of known integral, 20 points a de
     near [waveform::noise_rms $frequencies $densities] [expr {sqrt(1e-14 * (1e8 - 1) + 4e-8 * log(1e8))}] 1.3e-7
 } -result ok
 
+test noise-zero-rate {white noise to 100 MHz crosses zero upwards at 100 MHz over the square root of 3} -body {
+    near [expr {[waveform::zero_rate {*}[spectrum 0]] / (1e8 / sqrt(3))}] 1.0 1e-6
+} -result ok
+
+test noise-zero-rate-falling {a density falling as 1/f^2 above 1 kHz crosses more slowly than white noise} -body {
+    set frequencies {}
+    for {set point 0} {$point <= 80} {incr point} {
+        lappend frequencies [expr {10.0 ** ($point / 10.0)}]
+    }
+    set densities [lmap frequency $frequencies {expr {1e-6 / max(1.0, $frequency / 1e3)}}]
+    expr {[waveform::zero_rate $frequencies $densities] < 1e6 ? "ok" : "too fast"}
+} -result ok
+
+test quiet-code {code 0 stands five sigma up at 250 e rms, code 1 first at 300 e rms, none at 10,000 e rms} -body {
+    list [waveform::quiet_code 1e5 250 1250 1.0 16] [waveform::quiet_code 1e5 300 1250 1.0 16] \
+        [waveform::quiet_code 1e5 10000 1250 1.0 16]
+} -result {0 1 -1}
+
 test noise-zero {a density of zero cannot be integrated as a power law} -body {
     waveform::noise_rms {1 10 100} {1e-9 0 1e-9}
 } -returnCodes error -match glob -result {noise density 0* at 10* Hz*}
