@@ -1,12 +1,13 @@
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PULSE_DIR := build/signoff/hunshape.sim.pulse/spec/pulse
+HOLD_DIR := build/signoff/hunshape.sim.hold/spec/hold
 SPECTRUM_DIR := build/signoff/noise_record/spec/spectrum
 COUNT_RATE_DIR := build/signoff/count_rate/spec/count_rate/tt
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all plotter pulse layout model picture corners area test unit signoff crossings crossings_mismatch sink_current input_offset range_change linearity_record noise_record count_rate kickback runs clean
+.PHONY: all plotter pulse timing layout model picture corners area test unit signoff crossings crossings_mismatch sink_current input_offset range_change linearity_record noise_record count_rate kickback runs clean
 
 all: pulse
 
@@ -21,6 +22,13 @@ pulse: plotter layout model
 	cp $(PULSE_DIR)/tt_rng_0/pulse.dat build/pulse/rng0.dat
 	cp $(PULSE_DIR)/tt_rng_1/pulse.dat build/pulse/rng1.dat
 	gnuplot doc/pulse.gp
+
+# a hit read through held and released, at typical on the 0.5 us range
+timing: plotter layout model
+	$(SIGNOFF) sim signoff/hunshape.toml hold --corner tt --samples 0 --at rng=1 --at code=0
+	mkdir -p build/timing
+	cp $(HOLD_DIR)/tt_code_0*_rng_1*/hold.dat build/timing/hold.dat
+	gnuplot doc/timing.gp
 
 # the drawn core; Magic goes on after an error in a script, so the GDS that the script writes last is the proof
 layout:

@@ -158,6 +158,41 @@ signoff/hunshape.toml` unless another is named.
      - margin standard
      - The same cut of the spread and the 2 us range's new centre.
      - ``make crossings_mismatch``, 20 samples at both crossings (records of the long runs).
+   * - A baseline holder that tracks only while ``hit`` is low freezes with ``hit`` high for good after a
+       supply ramp or a range toggle, where ``out`` climbs faster than the holder follows.
+     - later work
+     - The holder never stops tracking. A symmetric transconductor of about 6 nA charges 10 pF, so it slews at
+       0.39 to 0.63 mV/us beyond some tens of mV from ``out`` and settles with a time constant of 144 to 212 us
+       inside them. It follows the median of ``out`` under large pulses, and a 40,000 electron hit on the 2 us
+       range moves it by about 3 mV. ``baseline`` is an NMOS follower of the hold node inside the holder's
+       loop, so neither its Vgs nor the threshold's current reaches the threshold.
+     - Project rows ``holder_after_startup_idle``, ``holder_after_startup_fires``, ``holder_after_raise_idle``,
+       ``holder_after_raise_fires``, ``holder_after_lower_idle`` and ``holder_after_lower_fires``, every corner;
+       ``train_once`` and ``train_never_twice``.
+   * - A threshold from a PTAT current into poly puts code 7 at 1.40 of nominal at ss_hot and 0.77 at
+       ff_cold.
+     - later work
+     - Each DAC unit carries a sixteenth of (Vbe / R1 + Delta Vbe / R2), from one PNP against eight with
+       R1 / R2 = 9.57, and the load is the same poly as R1 and R2, so the threshold is a poly ratio times a
+       temperature-flat voltage. Every code lies within 0.5 % of its tt value at the five corners, and what
+       remains in electrons is the chain's gain.
+     - Project rows ``threshold_monotonic_corners`` (every corner), ``threshold_monotonic`` (20 samples at
+       tt), ``threshold_fires`` and ``threshold_quiet`` (codes 0, 7 and 15, both ranges, every corner).
+   * - Raising ``release`` dumps the hold node into ``out`` or the threshold's reference and fires ``hit``.
+     - later work
+     - The hold node returns to ``baseline_copy``, a second follower of the holder's node that nothing else
+       uses, while the charge path is held off. Two current-starved inverters slow the internal release edge
+       to about 300 ns. The copy's gate charge lifts ``baseline`` by about 4 mV for some 300 ns, upward, where
+       it cannot fire ``hit``.
+     - Project rows ``release_quiet_hit`` and ``release_quiet_out``, codes 0 and 15, both ranges, every
+       corner.
+   * - The plan's bound of 50 aF from ``release`` to ``in`` lets an edge carry some 560 electrons, about
+       4 mV at ``out``, more than the 1 % of a 40,000 electron peak that release quiet allows. The slew limit
+       inside the IP does not help the pin's own route.
+     - later work
+     - The schematic carries 5 aF from ``hit`` and from ``release`` to ``in`` as wire estimates, and the layout
+       must keep each under about 30 aF.
+     - ``make kickback`` (records of the long runs); project row ``release_quiet_out``.
 
 Mismatch budget
 ---------------
@@ -233,3 +268,15 @@ The design departs from the plan where simulation showed it wrong.
 * Mf's margin over the leakage for an offset of ``in`` above ``va`` is about UT ln(Isat / 100 pA), not
   n UT ln 3, because the offset moves Mf's source and drain and not its gate, and Isat is 294 pA at ss_cold.
   It is 25.4 mV at ss_cold, a little above three standard deviations of the offset.
+* The baseline holder tracks at all times and is slew-limited, in place of a holder that stops while ``hit``
+  is high and resumes after a bounded time. Nothing can freeze, so no timer and no use of ``rng`` or of the
+  bias timer is needed, and the baseline between hits is followed even under a train (the median of ``out``).
+* The threshold's unit current is the Banba sum of Vbe / R1 and Delta Vbe / R2 in one current, in place of a
+  Vbe plus a multiple of Delta Vbe as a voltage, because no node of its loop rises above Vbe and it works at
+  1.62 V. A DAC bit that is off steers its units into ``baseline``, so the follower sinks the same sixteen
+  units at every code and the units keep their drain voltage.
+* The peak detector compares ``out`` with ``held``, so the follower's offset and gain stay inside its loop.
+  Any level of the hold node above ``out`` is an operating point, so ``release`` must be raised once after
+  power-up, as the benches do.
+* The three cells take 29 uA at tt (threshold 2.2 uA, discriminator 7.5 uA, peak hold 19.7 uA) against the
+  plan's 47 uA.

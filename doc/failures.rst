@@ -290,3 +290,62 @@ Pulse train stalled under trapezoidal integration
    which damps that ringing, and the steps stay near their limit of a 25th of the peaking time between hits.
    The model now carries the csa's fitted gain and pole in place of that input pole, and in a 3 ms run at
    31 kHz trapezoidal integration took 39,148 points against Gear's 39,407. Gear is kept.
+
+Threshold rising with temperature
+   The first ratio R1 / R2 of 10.85 in the threshold's reference left the threshold 1.3 % higher at 70 C than
+   at 0 C, because the Delta Vbe share outweighed the fall of Vbe. A ratio of 9.57 holds it within 0.2 % over
+   0 to 70 C at tt.
+
+Threshold spread by the reference's amplifier
+   The reference's amplifier, with inputs of W=4 L=2 and loads of W=2 L=4, had an offset that reaches the
+   threshold about ten times over and spread code 15 by 6 % over mismatch. Inputs of 64 um2 and loads of
+   32 um2 bring it to 2.3 %.
+
+Baseline copy above the baseline
+   ``baseline_copy`` sat 10 mV above ``baseline``, because its follower worked at 1.4 V of drain voltage against
+   0.5 V for the main one, and drain-induced shift in weak inversion set them apart. Both followers are now
+   cascoded at 0.2 V. With followers of widths in different model bins the offset still spread by 4 mV over the
+   corners, so every mirror in the cell is built of identical units.
+
+Slow and offset comparator
+   A large gain device loaded the comparator's first stage and delayed ``hit`` by 120 ns, and the first stage's
+   unequal drain levels shifted its trip by 1.6 mV. A 2 uA tail and a gain device at the load's density fixed
+   both.
+
+Release moving the baseline
+   The cascode gates of ``baseline`` and ``baseline_copy`` shared one line, and the copy's line returned its
+   current into ``baseline``, so a release moved ``baseline`` by 10 to 25 mV. Each has its own line now, and
+   the copy's returns into ``baseline_copy``. A release lifts ``baseline`` by about 4 mV, upward.
+
+Hold node at an arbitrary operating point
+   Any level of the hold node above ``out`` solves the operating point, and ngspice put it near 0.9 to 1.7 V,
+   which the copy's sink could not bring down within one release. Every bench that reads ``held`` raises
+   ``release`` from power-up, as a microcontroller must, and the datasheet says so.
+
+Peak detector offsets and creep
+   The follower first sat 14 mV above its input, because its pair and mirror ran in strong inversion with
+   unequal drain voltages, and the detector had 14 mV of offset from a one-sided mirror load. A W/L 8 pair with
+   a low-Vt mirror, and equal diode loads on both detector drains with the difference taken at ``pull``, fixed
+   them. ``held`` then crept up for tens of microseconds after each hit, since ``pull`` relaxed slowly towards
+   ``vdd`` with the charge device still on, which 100 nA on ``pull`` stops.
+
+Overshoot of the held peak
+   With a 2 uA detector tail ``held`` lagged the 0.5 us pulse and the charge device's gate charge arrived after
+   the peak, 11 mV too high. A 4 uA tail, a 1:1 mirror of small high-Vt devices and 2 pF of hold capacitance
+   bring the error under 1.2 % of a 40,000 electron peak.
+
+Slow release after a small hit
+   After the 4,000 electron hit at ff_hot on the 2 us range ``held`` took 1.39 us to settle after a release,
+   because the copy left it 2.8 mV below the detector's level and the detector lifted it slowly. More current
+   on ``pull`` sped the lift but pushed the held errors past 2 %. A follower mirror 2 % weak sets ``held``
+   about 3 mV above the hold node, so the released level lands within 2 mV of the detector's own.
+
+Held top at the end of the hold window
+   ``measure/hold.tcl`` first took ``held``'s top anywhere in the hold window. A ``held`` that rises by
+   microvolts during its 50 us put the top at the window's end, so no 50 us remained for the droop. The top is
+   taken within twice ``out``'s peaking time of the charge, and the droop is the size of the move either way.
+
+Model's hold node limited in slew
+   The model's one-way charging used ln(1 + limexp(x / w)), and limexp grows linearly past its limit, so the
+   charge rate stopped near 17 mV per hold time constant and the model's held top on the 0.5 us range fell
+   19 % short. The charging is now x itself beyond 30 widths.

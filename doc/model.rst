@@ -36,6 +36,19 @@ stage's level less ``follower_offset`` through ``output_resistance``, bent onto 
 The range pin selects every value with a suffix ``_2us`` or ``_0p5us`` through a smooth step at half the
 supply, so a toggle of ``rng`` moves every time constant and gain as the pin does in the chain.
 
+The node ``holder`` follows ``out`` as the baseline holder does, ``ddt`` of it being ``holder_slew`` times
+tanh((V(out) - V(holder)) / ``holder_width``). The code is the sum of the pins' smooth steps at half the supply
+with their binary weights, and the threshold is ``threshold_zero`` plus ``threshold_unit`` times (code + 1).
+The comparator's node ``decision`` runs from -1 to 1 towards tanh((V(out) - V(holder) - threshold +
+``hysteresis`` V(decision) / 2) / ``comparator_width``) with the time constant ``comparator_delay``, so its own
+state shifts the threshold by half the hysteresis either way, and ``hit`` is half the supply times
+(1 + V(decision)) through ``hit_resistance``. The node ``released`` follows the release pin's step with the time
+constant ``release_delay``. The hold node ``peak`` charges towards a higher ``out`` with the time constant
+``hold_tau`` through a softened step of width ``hold_width``, droops at ``hold_droop`` volts a second, and
+while released returns to ``holder`` with the time constant ``release_tau``. ``held`` follows ``peak`` through
+``held_resistance``. The release pin is called ``release_pin`` in the model, because ``release`` is a keyword of
+Verilog-A.
+
 Parameters
 ----------
 
@@ -84,14 +97,22 @@ fitted by the ``model`` bench at the corner it runs, from the runs in the next s
      - the follower's bend onto its floor
      - ``buffer`` on ``bias``, its input swept in DC, at the foot of its tangent at the rest level of ``s2``
 
+   * - ``threshold_unit``, ``threshold_zero``
+     - the threshold's step and offset
+     - ``threshold_dc``, a least-squares line through the sixteen codes' thresholds
+
 ``feedback_limit``, ``output_resistance`` and ``reference_resistance`` keep their defaults (0.3 V, 2 kohm,
-500 kohm).
+500 kohm). The holder, comparator and peak hold keep design values taken from block runs at tt on the
+schematic: ``holder_slew`` 490 V/s and ``holder_width`` 86 mV (the holder's slew of 0.49 mV/us and time
+constant of 176 us), ``hysteresis`` 2.9 mV, ``comparator_width`` 1 mV, ``comparator_delay`` 45 ns,
+``hold_tau`` 36 ns, ``hold_width`` 0.2 mV, ``hold_droop`` 1 V/s, ``release_delay`` 100 ns and ``release_tau``
+100 ns. They are not fitted at each corner.
 
 The model bench
 ---------------
 
 The command bench ``model`` (``tclsh measure/model.tcl``) runs at each corner. It writes each deck from a
-template under ``bench/model/`` with the corner's ``$SIGNOFF_HEADER`` and the cells of ``$SIGNOFF_NETLIST``,
+template under ``bench/`` with the corner's ``$SIGNOFF_HEADER`` and the cells of ``$SIGNOFF_NETLIST``,
 runs ngspice in ``$SIGNOFF_DIR`` one deck at a time, and fails when any run ends in an error or writes a short
 record. The fits are ``measure/fit.tcl``.
 
@@ -118,12 +139,19 @@ record. The fits are ``measure/fit.tcl``.
    * - ``model_pulse``
      - the model with the fitted parameters and the pulse bench's sources, 40,000 electrons, on each range
      - ``peak_2us_mv``, ``peak_0p5us_mv``
+   * - ``threshold_dc``
+     - ``bench/threshold_dc.spice``, the threshold of each code on ``bias``
+     - the threshold's line
    * - ``chain_pulse``
      - ``hunshape`` with the same sources, on each range
-     - the transistors' peaks
+     - the transistors' peaks, ``hit`` and ``held``
 
-The bench prints ``error_2us_pct`` and ``error_0p5us_pct``, the model's peak against the transistors' in
-percent of the latter, the model's peaks and peaking times, and the chain's (``chain_peak_*``,
+Both pulse decks hold ``release`` high for the first tenth of the time before the charge, so that ``held``
+starts released, at code 0. The bench prints ``error_2us_pct`` and ``error_0p5us_pct``, the model's peak
+against the transistors' in percent of the latter, ``held_error_2us_pct`` and ``held_error_0p5us_pct``, the
+model's ``held`` top above its level before the charge against the transistors', in percent of the latter,
+``hit_shift_2us_ns`` and ``hit_shift_0p5us_ns``, the distance between the model's and the transistors' first
+rise of ``hit`` through half the supply after the charge, the model's peaks and peaking times, and the chain's (``chain_peak_*``,
 ``chain_tpeak_*``). The fitted values are left in ``parameters.txt`` in the run folder. A corner takes about
 70 s of one core.
 

@@ -55,6 +55,11 @@ def device_area(model, values, scope):
         return width * length
     if "res_" in model:
         return length * POLY_PITCH_UM
+
+    # A bipolar device has a fixed emitter, named in its model as W and L with p for the point.
+    emitter = re.search(r"_W(\d+p\d+)L(\d+p\d+)$", model)
+    if "pnp" in model and emitter:
+        return float(emitter.group(1).replace("p", ".")) * float(emitter.group(2).replace("p", "."))
     raise ValueError(f"no area rule for {model}")
 
 

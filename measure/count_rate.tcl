@@ -126,18 +126,27 @@ proc count_rate::run {} {
                 chain_shift_${tag}_mv $chain_shift counted_${tag}_pct $counted
             set row [list $label [format %g [expr {$rate / 1e3}]] [dict get $result hits] [format %.4g $chain_shift]]
             if {[dict exists $result baseline]} {
-                set isolated [expr {$single * (1 + 0.01 * [dict get $result isolated_change_pct])}]
                 lappend figures shift_${tag}_mv [expr {1e3 * [dict get $result shift]}] \
                     wander_${tag}_mv [expr {1e3 * [dict get $result wander]}] \
                     piled_${tag}_pct [dict get $result piled_pct] \
-                    spread_${tag}_pct [dict get $result spread_pct] \
-                    isolated_peak_${tag}_mv [expr {1e3 * $isolated}] \
-                    isolated_spread_${tag}_pct [dict get $result isolated_spread_pct]
+                    spread_${tag}_pct [dict get $result spread_pct]
                 foreach key {baseline shift wander} {
                     lappend row [format %.4g [expr {1e3 * [dict get $result $key]}]]
                 }
-                foreach key {piled_pct spread_pct isolated_change_pct isolated_spread_pct} {
+                foreach key {piled_pct spread_pct} {
                     lappend row [format %.4g [dict get $result $key]]
+                }
+
+                # A train so dense that no hit stands alone has baseline samples but no isolated peak.
+                if {[dict exists $result isolated_change_pct]} {
+                    set isolated [expr {$single * (1 + 0.01 * [dict get $result isolated_change_pct])}]
+                    lappend figures isolated_peak_${tag}_mv [expr {1e3 * $isolated}] \
+                        isolated_spread_${tag}_pct [dict get $result isolated_spread_pct]
+                    foreach key {isolated_change_pct isolated_spread_pct} {
+                        lappend row [format %.4g [dict get $result $key]]
+                    }
+                } else {
+                    lappend row - -
                 }
             } else {
                 lappend row - - - - - - -

@@ -25,6 +25,15 @@ is set from `iref` through device ratios and every transconductor sits behind a 
 divider. A low-threshold source follower drives the sampling capacitor. All biases come from the PTAT current at
 `iref`.
 
+Three cells let a microcontroller that sleeps between hits use the chain. `threshold` is a 4-bit DAC on the pins
+`thr0` to `thr3` with no logic, whose unit current is a temperature-flat voltage from the kit's PNP (a Banba sum of
+Vbe / R1 and Delta Vbe / R2) across poly matched to its load, so that the threshold is (code + 1) x 1,250
+electrons times the chain's gain. `discriminator` holds a copy of the output's baseline on 10 pF through a
+slew-limited transconductor that never stops tracking, and compares `out` with that copy plus the threshold, with
+about 3 mV of hysteresis, to drive `hit`. `peak_hold` charges a 2 pF hold node one way towards `out`, with its
+follower to `held` inside the loop, and `release` returns the node to a second copy of the baseline that nothing
+else uses.
+
 ## Ports
 
 | pin | direction | description |
@@ -32,6 +41,10 @@ divider. A low-threshold source follower drives the sampling capacitor. All bias
 | `in` | input | sensor; positive charge and 0 to 100 pA of leakage flow in |
 | `out` | output | pulse to the ADC, 2 pF sampling load |
 | `rng` | input | 1.8 V CMOS level; 0 selects 2 us, 1 selects 0.5 us |
+| `thr0` to `thr3` | input | 1.8 V CMOS levels, threshold code = thr0 + 2 thr1 + 4 thr2 + 8 thr3; gates only |
+| `hit` | output | 1.8 V CMOS, high while `out` stands above the baseline by more than the threshold; drives 0.5 pF |
+| `held` | output | the highest level of `out` since the last release, for the ADC's 2 pF; valid from one peaking time after `hit` rises until `release` |
+| `release` | input | 1.8 V CMOS, high returns `held` to the baseline within 1 us; hold it high from power-up until the first read |
 | `iref` | input | PTAT reference current sunk into the IP, 1.0 uA at 27 C |
 | `vdd`, `vss` | supply | 1.62 to 1.98 V, ground |
 
@@ -65,7 +78,7 @@ rows that are not met are listed with their reasons in `signoff/pending`.
 | replica phase margin | at least 55 deg | both | 96.2 deg | 95.4 deg (ss_hot) | yes |
 | restorer phase margin | at least 55 deg | both | 89.9 deg | 89.8 deg (ff_hot, 2 us) | yes |
 | start-up, peak 5 ms after the supply ramp | 240 to 360 mV | 2 us | 292.3 mV | 268.6 mV (ss_cold), 302.0 mV (ff_hot) | yes |
-| power, idle | at most 0.72 mW (tt) | 0.5 us | 0.616 mW | | yes |
+| power, idle, with the three hit-detection cells | at most 0.72 mW (tt) | 0.5 us | 0.663 mW | | yes |
 | undershoot, 20 mismatch samples | at most 3 % | 0.5 us | | 0.78 % | yes |
 | output baseline, 20 mismatch samples (project row) | 0.3 to 0.6 V | 0.5 us | | 347 to 436 mV | yes |
 | output baseline, 20 mismatch samples at ss_cold and ff_hot (project row) | 0.3 to 0.6 V | both | | 312 mV (ss_cold) to 473 mV (ff_hot) | yes |
@@ -80,6 +93,40 @@ rows that are not met are listed with their reasons in `signoff/pending`.
 | model agreement | at most 5 % | 2 us | 0.34 % | 1.58 % (ss_hot) | yes |
 | model agreement | at most 5 % | 0.5 us | 0.50 % | 2.57 % (ss_hot) | yes |
 | model's own peak (project rows) | 240 to 360 mV | both | 291.3 mV, 290.3 mV | 268.8 mV (ss_cold), 301.7 mV (ff_hot) | yes |
+
+The last clean-clone run, with the threshold, discriminator and peak hold in the chain, gave the same figures
+as this table within 0.5 % except these: peak 292.7 mV (tt, 2 us) and 269.3 mV (ss_cold, 2 us), ENC 249.3 e
+(2 us) and 313.1 e (0.5 us) at ss_hot and 234.6 e at tt, and power 0.663 mW. The other rows of the table come
+from the run before those cells were added.
+
+### Hit detection and peak hold
+
+These project rows come from the last clean-clone run of `.ci/run`, on the schematic with the extracted core,
+at every corner unless a row says otherwise.
+
+| row | limit | result |
+|---|---|---|
+| a hit of twice the code's nominal threshold fires `hit` once, codes 0, 7 and 15, both ranges | every case | met |
+| a hit of half the code's nominal threshold never fires `hit` | every case | met |
+| threshold step between adjacent codes, 20 samples at tt | above 0 | 8.23 mV least |
+| threshold step between adjacent codes, every corner | above 0 | 9.04 mV least (ff_hot) |
+| five 40,000 electron hits at 31 kHz, code 3, 2 us range, each fires once | every hit | met |
+| held less its released level against `out`, 4,000 e | within 2 % of the 40,000 e peak | 0.90 % (ss_cold, 0.5 us) |
+| held less its released level against `out`, 40,000 e | within 2 % | 1.13 % (ss_cold, 2 us) |
+| droop of `held` over 50 us | at most 1 % | 0.044 % (ff_hot, 0.5 us) |
+| release, `held` back within 1 % | at most 1 us | 663 ns (ss_cold, 0.5 us) |
+| release quiet, codes 0 and 15: `hit` stays low, `out` moves | no edge, at most 1 % | met, 0.26 % (ff_cold) |
+| baseline holder, 5 ms after the supply ramp and 3 ms after each `rng` toggle: `hit` low and code 0 fires on twice its threshold | every case | met |
+| model's held top against the transistors' | at most 5 % | 2.85 % (ff_hot, 0.5 us) |
+| model's rise of `hit` against the transistors' | within 50 ns | 19.7 ns (ss_hot, 2 us) |
+
+The lowest code that the output noise crosses less than once a second, by Rice's formula on `.noise` of the chain
+from 1 Hz and the nominal threshold, is code 1 on both ranges at tt and ss_hot. Code 0 lies 5.3 standard
+deviations up at tt on the 2 us range and is crossed about once a second. The planted DAC fault (two bit weights
+exchanged) is caught by the monotonic row. `make timing` draws a read: `hit` rises, `held` is sampled, `release`
+is pulsed.
+
+![a hit read through held](doc/timing.png)
 
 ### Margin under mismatch
 
@@ -158,7 +205,9 @@ The tests run the measurement code's tcltest suite and then `signoff run` on eac
 samples and prints its verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 item that failed is listed in `signoff/pending`, the list of what is not met or not built yet, which CI prints.
 ngspice, tclsh, Magic, netgen and the SKY130 kit under `$PDK_ROOT` are needed too. One run of `.ci/run` on a clean
-clone took 15.6 minutes of wall time on 8 cores and 97 minutes of CPU time.
+clone took 42 minutes of wall time on 8 cores, beside two other simulations, over the 30 minutes that CI aims at.
+Its simulations ran for about 4.3 hours in all by their files' times; the chain pulse, hold and threshold benches
+take most of it.
 
 Runs too long for CI have their own configurations under `runs/` and are recorded in `doc/records.rst`:
 
@@ -170,6 +219,7 @@ Runs too long for CI have their own configurations under `runs/` and are recorde
     make linearity_record
     make noise_record
     make count_rate
+    make kickback
 
 ## Files
 
