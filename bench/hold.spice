@@ -22,7 +22,7 @@ hunshape hold: release held from power-up, then 4,000 and 40,000 electrons held 
 .csparam rlarge={rlarge}
 .csparam rend={rlarge + width}
 .csparam tstop={tstop}
-.csparam tmax={tpeak/200}
+.csparam tmax={tpeak/50}
 
 * supply and reference
 vdd vdd 0 {vdd}

@@ -15,7 +15,7 @@ hunshape threshold: half and then twice the code's nominal threshold through a 3
 .param vhalf={0.5*nominal*electron/cdet}
 .param vtwice={2.5*nominal*electron/cdet}
 .csparam tstop={tstop}
-.csparam tmax={tpeak/200}
+.csparam tmax={tpeak/50}
 .csparam thalf={thalf}
 .csparam ttwice={ttwice}
 

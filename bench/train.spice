@@ -22,7 +22,7 @@ hunshape train: five 40,000 electron hits at 31 kHz on the 2 us range, threshold
 .csparam t4={t4}
 .csparam t5={t5}
 .csparam tstop={tstop}
-.csparam tmax={tpeak/200}
+.csparam tmax={tpeak/50}
 
 * supply and reference
 vdd vdd 0 {vdd}

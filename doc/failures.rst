@@ -349,3 +349,14 @@ Model's hold node limited in slew
    The model's one-way charging used ln(1 + limexp(x / w)), and limexp grows linearly past its limit, so the
    charge rate stopped near 17 mV per hold time constant and the model's held top on the 0.5 us range fell
    19 % short. The charging is now x itself beyond 30 widths.
+
+Count-rate record stopped by a train without isolated hits
+   With ``hit`` in the chain the record's ladder went on to 3.2 MHz on the 0.5 us range, where no hit stands
+   alone, and ``measure/count_rate.tcl`` asked for the isolated hits' figure that such a train does not have.
+   It now prints the isolated figures only where isolated hits exist and marks the table's cells with a dash.
+
+CI over its CPU budget with the hit-detection rows
+   The new hold, threshold and train benches first forced a step of a 200th of the peaking time through their
+   whole records, which the 50 us hold and the gaps between hits do not need, and CI's simulations ran for
+   about 4.3 hours by their files' times. A 50th of the peaking time moves their figures by less than 0.02 % of
+   a 40,000 electron peak and 8 ns of release time at ss_cold, and runs each of them about three times faster.
