@@ -22,6 +22,7 @@ target                       configuration                     what it shows
 ``make linearity_record``    ``runs/linearity_record.toml``    peak against charge from 1,000 to 80,000 e, and recovery from 400,000 e
 ``make noise_record``        ``runs/noise_record.toml``        output noise spectrum, and ENC against the sensor capacitance
 ``make count_rate``          ``runs/count_rate.toml``          baseline, pile-up and recovery of the model under Poisson trains of hits
+``make kickback``            ``runs/kickback.toml``            a 4,000 electron peak with ``hit`` switching and with ``hit`` idle
 ============================ ================================= =========================================
 
 Crossings
@@ -527,3 +528,29 @@ samples. At tt it grows to 10.2 mV at 250 kHz on the 2 us range and to 2.9 mV at
 The plot is drawn by ``make count_rate`` from the run at tt. It shows ``out`` 200 us into the measured part of
 the trains at 31 kHz (2 us range) and 100 kHz (0.5 us range, raised by 400 mV), and the baseline shift against
 the rate with the prediction from the chain's pulse area.
+
+Kickback of ``hit``
+-------------------
+
+``bench/peak.spice`` injects 4,000 electrons at tt on both ranges, once at code 0, where ``hit`` rises during
+the pulse and falls after it, and once at code 15, where ``hit`` stays low. The schematic couples ``hit`` and
+``release`` to ``in`` through 5 aF each as wire estimates. The run was ``make kickback`` (``signoff run
+runs/kickback.toml -j 1 -v``) on the present design, every cell from its schematic, and ended
+SIGNOFF PASS against a tenth of the specification's window for 40,000 electrons.
+
+========================= ============== ==============
+figure                    2 us           0.5 us
+========================= ============== ==============
+peak, ``hit`` switching   29.82 mV       29.73 mV
+peak, ``hit`` idle        29.48 mV       29.58 mV
+difference                0.34 mV        0.15 mV
+========================= ============== ==============
+
+The difference is some 47 and 21 electrons, less than the 56 electrons that one 1.8 V edge puts through 5 aF,
+because ``hit`` rises while the pulse is already rising and its falling edge comes after the peak.
+
+The count-rate record was not made again with ``hit`` in the chain. Its run on the present design stopped at
+3.2 MHz on the 0.5 us range on an error in ``measure/count_rate.tcl``, since mended, and its table, which the
+section above does not use, counted 100 % of the hits on ``hit`` at 1 kHz, 95.8 % at 10 kHz and 81.8 % at
+31 kHz on the 2 us range at tt, on the model.
+
