@@ -112,9 +112,9 @@ at every corner unless a row says otherwise.
 | threshold step between adjacent codes, every corner | above 0 | 9.04 mV least (ff_hot) |
 | five 40,000 electron hits at 31 kHz, code 3, 2 us range, each fires once | every hit | met |
 | held less its released level against `out`, 4,000 e | within 2 % of the 40,000 e peak | 0.90 % (ss_cold, 0.5 us) |
-| held less its released level against `out`, 40,000 e | within 2 % | 1.13 % (ss_cold, 2 us) |
-| droop of `held` over 50 us | at most 1 % | 0.044 % (ff_hot, 0.5 us) |
-| release, `held` back within 1 % | at most 1 us | 663 ns (ss_cold, 0.5 us) |
+| held less its released level against `out`, 40,000 e | within 2 % | 1.14 % (ss_cold, 2 us) |
+| droop of `held` over 50 us | at most 1 % | 0.046 % (ff_cold, 0.5 us) |
+| release, `held` back within 1 % | at most 1 us | 656 ns (ss_cold, 0.5 us) |
 | release quiet, codes 0 and 15: `hit` stays low, `out` moves | no edge, at most 1 % | met, 0.26 % (ff_cold) |
 | baseline holder, 5 ms after the supply ramp and 3 ms after each `rng` toggle: `hit` low and code 0 fires on twice its threshold | every case | met |
 | model's held top against the transistors' | at most 5 % | 2.85 % (ff_hot, 0.5 us) |
@@ -205,9 +205,8 @@ The tests run the measurement code's tcltest suite and then `signoff run` on eac
 samples and prints its verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 item that failed is listed in `signoff/pending`, the list of what is not met or not built yet, which CI prints.
 ngspice, tclsh, Magic, netgen and the SKY130 kit under `$PDK_ROOT` are needed too. One run of `.ci/run` on a clean
-clone took 42 minutes of wall time on 8 cores, beside two other simulations, over the 30 minutes that CI aims at.
-Its simulations ran for about 4.3 hours in all by their files' times; the chain pulse, hold and threshold benches
-take most of it.
+clone took 30.2 minutes of wall time on 8 cores and 188 minutes of CPU time (user and system, as `time`
+gave them), so a 2-core machine needs about 95 minutes.
 
 Runs too long for CI have their own configurations under `runs/` and are recorded in `doc/records.rst`:
 
