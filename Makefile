@@ -7,7 +7,7 @@ COUNT_RATE_DIR := build/signoff/count_rate/spec/count_rate/tt
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all plotter pulse timing layout model picture corners area test unit signoff crossings crossings_mismatch sink_current input_offset range_change linearity_record noise_record count_rate kickback runs clean
+.PHONY: all plotter pulse timing layout model picture corners area test unit signoff crossings crossings_mismatch sink_current input_offset range_change linearity_record noise_record count_rate kickback hold_mismatch sampling firing runs clean
 
 all: pulse
 
@@ -61,7 +61,7 @@ signoff: layout model
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # runs too long for CI, each with its own configuration under runs/
-runs: crossings sink_current input_offset range_change linearity_record noise_record count_rate crossings_mismatch kickback
+runs: crossings sink_current input_offset range_change linearity_record noise_record count_rate crossings_mismatch kickback hold_mismatch sampling firing
 
 crossings:
 	$(SIGNOFF) run runs/crossings.toml -j 2 -v
@@ -80,6 +80,15 @@ range_change:
 
 kickback:
 	$(SIGNOFF) run runs/kickback.toml -j 2 -v
+
+hold_mismatch:
+	$(SIGNOFF) run runs/hold_mismatch.toml -j 2 -v
+
+sampling:
+	$(SIGNOFF) run runs/sampling.toml -j 2 -v
+
+firing:
+	$(SIGNOFF) run runs/firing.toml -j 2 -v
 
 linearity_record:
 	$(SIGNOFF) run runs/linearity_record.toml -j 2 -v

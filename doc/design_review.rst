@@ -275,8 +275,15 @@ The design departs from the plan where simulation showed it wrong.
   Vbe plus a multiple of Delta Vbe as a voltage, because no node of its loop rises above Vbe and it works at
   1.62 V. A DAC bit that is off steers its units into ``baseline``, so the follower sinks the same sixteen
   units at every code and the units keep their drain voltage.
-* The peak detector compares ``out`` with ``held``, so the follower's offset and gain stay inside its loop.
-  Any level of the hold node above ``out`` is an operating point, so ``release`` must be raised once after
-  power-up, as the benches do.
-* The three cells take 29 uA at tt (threshold 2.2 uA, discriminator 7.5 uA, peak hold 19.7 uA) against the
-  plan's 47 uA.
+* The DAC's offset unit is 15 % longer than the others, so every code's height is 1.2 mV under (code + 1) x
+  1,250 electrons times the gain, because the comparator fires that far above its reference on a pulse that
+  only just crosses it. The firing charge then lies within 95 to 109 % of nominal at every corner.
+* The peak detector compares ``out`` with a sense follower, a half-size copy of the output follower that
+  nothing outside loads, and ``release`` returns the hold node to a floor 60 mV under the baseline copy, from
+  which the detector lifts it to ``out`` once ``release`` falls. Compared with ``held`` itself, an ADC
+  capacitor left at ``vss`` pulled ``held`` under ``out`` and the hold node gained 28 % of the peak. Released
+  onto the copy, the offsets of the copy, the detector and the follower stood in ``held``'s amplitude, 8.8 %
+  of the peak at three standard deviations at ss_cold. Any level of the hold node above ``out`` is an
+  operating point, so ``release`` must be raised once after power-up, as the benches do.
+* The three cells take 37 uA at tt (threshold 2.2 uA, discriminator 7.5 uA, peak hold 27.7 uA, of which the
+  sense follower takes 5 uA and the release floor 3 uA) against the plan's 47 uA.

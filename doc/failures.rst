@@ -360,3 +360,41 @@ CI over its CPU budget with the hit-detection rows
    whole records, which the 50 us hold and the gaps between hits do not need, and CI's simulations ran for
    about 4.3 hours by their files' times. A 50th of the peaking time moves their figures by less than 0.02 % of
    a 40,000 electron peak and 8 ns of release time at ss_cold, and runs each of them about three times faster.
+
+Held moved by the ADC's sample
+   The sampling record (``make sampling``) connects a 2 pF capacitor left at ``vss`` by the previous conversion
+   to ``held`` through 1 kohm. The detector compared ``out`` with ``held`` itself, so while the follower pulled
+   ``held`` back up from some 20 to 90 mV, ``held`` stood under ``out`` for about 75 ns and the one-way path
+   charged the hold node by 27 to 30 % of a 40,000 electron peak, for good. The detector now compares ``out``
+   with a sense follower, a half-size copy of the output follower that nothing outside loads, and a sample
+   moves the hold node by less than 0.01 %. CI's benches load ``held`` with a fixed 2 pF, which always sits at
+   ``held``'s own level and could not show it.
+
+Held amplitude under mismatch
+   ``release`` returned the hold node onto ``baseline_copy``. Where the copy stood above ``out``'s baseline less
+   the detector's and follower's offsets, the detector never lifted the released level, and ``held`` less that
+   level fell short of the peak by the difference. Over 20 samples at ss_cold (``make hold_mismatch``) the
+   error reached 7.2 %, 8.8 % at three standard deviations. ``release`` now returns the node to a floor 60 mV
+   under the copy, and once it falls the detector lifts the node to ``out``, so the released level and the top
+   carry the same offsets.
+
+Detector too slow without the follower's lag
+   With the sense follower unloaded the 40,000 electron top on the 0.5 us range fell 5 % short, and with it
+   loaded like ``held`` the lift from the floor overshot by 5 mV. The detector's 36 ns tracking time had left
+   the hold node some 30 mV behind a rising ``out``, and the output follower's lag inside the old loop happened
+   to carry it past. The charge device is now an 8:1 mirror of the ``pull`` diode, for a 5 ns tracking time,
+   and the errors fall to 0.4 % or less.
+
+Code 0 firing above its nominal charge
+   The firing record (``make firing``) found code 0 firing at 111 to 121 % of its nominal 1,250 electrons over
+   the corners, against the goal of 15 %, while the DAC's height over the gain gave 94 to 107 %. A pulse that
+   only just crosses ``ref`` stays above it for a short time around its peak, and the comparator needs some
+   1.2 mV of overdrive to switch in that time, which is 13 % of code 0's height and under 1 % of code 15's.
+   The DAC's offset unit is 15 % longer than a unit, so every code's height is 1.2 mV lower.
+
+Threshold offsets under mismatch
+   Over 20 samples at tt on the 0.5 us range the same record found the comparator's trip spread by about 5 mV
+   and the holder's offset by 3.6 mV, standard deviations, against code 0's height of 9 mV. Code 15 fired at 91
+   to 109 % of nominal, but at code 0 three samples held ``hit`` high at rest and four never fired by twice the
+   nominal charge. The plan counted the lowest code's margin against noise alone. The offsets are not cut in
+   this design and the item stands in the pending list.

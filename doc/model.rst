@@ -45,7 +45,8 @@ state shifts the threshold by half the hysteresis either way, and ``hit`` is hal
 (1 + V(decision)) through ``hit_resistance``. The node ``released`` follows the release pin's step with the time
 constant ``release_delay``. The hold node ``peak`` charges towards a higher ``out`` with the time constant
 ``hold_tau`` through a softened step of width ``hold_width``, droops at ``hold_droop`` volts a second, and
-while released returns to ``holder`` with the time constant ``release_tau``. ``held`` follows ``peak`` through
+while released returns to ``release_depth`` under ``holder`` with the time constant ``release_tau``, from where
+it charges to ``out`` once the release ends. ``held`` follows ``peak`` through
 ``held_resistance``. The release pin is called ``release_pin`` in the model, because ``release`` is a keyword of
 Verilog-A.
 
@@ -105,8 +106,8 @@ fitted by the ``model`` bench at the corner it runs, from the runs in the next s
 500 kohm). The holder, comparator and peak hold keep design values taken from block runs at tt on the
 schematic: ``holder_slew`` 490 V/s and ``holder_width`` 86 mV (the holder's slew of 0.49 mV/us and time
 constant of 176 us), ``hysteresis`` 2.9 mV, ``comparator_width`` 1 mV, ``comparator_delay`` 45 ns,
-``hold_tau`` 36 ns, ``hold_width`` 0.2 mV, ``hold_droop`` 1 V/s, ``release_delay`` 100 ns and ``release_tau``
-100 ns. They are not fitted at each corner.
+``hold_tau`` 5 ns, ``hold_width`` 0.2 mV, ``hold_droop`` 1 V/s, ``release_delay`` 100 ns, ``release_tau``
+100 ns and ``release_depth`` 60 mV. They are not fitted at each corner.
 
 The model bench
 ---------------

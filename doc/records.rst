@@ -1,15 +1,18 @@
 Records of the long runs
 ========================
 
-Eight runs are too long for CI and are made with make targets. Each has its own configuration under ``runs/``,
+Twelve runs are too long for CI and are made with make targets. Each has its own configuration under ``runs/``,
 which ``make test`` does not read, because its list of configurations takes ``signoff/*.toml`` alone. Every
 figure below comes from the schematic, printed by ``signoff`` on the netlists in ``spice/``. The crossings, the
-crossings under mismatch, the sink current, the input offset and the range change were run on the present
-design, after the mismatch fix and the later centring of the 2 us range. The linearity, noise and count-rate
-records were made on the design before them and have not been repeated. The core ``csa`` is its schematic too, because no
-configuration under ``runs/`` gives it a ``[[cell]]`` with a ``layout`` key. The count-rate record is the
-exception: its trains drive the Verilog-A model, fitted at each corner from block runs on the same schematics.
-Each run used two cores at most.
+crossings under mismatch, the sink current, the input offset and the range change were run on the design after
+the mismatch fix and the later centring of the 2 us range. The linearity and noise records were made on the
+design before them and have not been repeated. The count-rate record, the kickback and the three records of the
+hit detection and peak hold were run with the hit-detection cells in the chain. All but the firing record ran
+before the last change to the threshold's offset unit, which lowered every code's height by 1.2 mV, and the
+count-rate and kickback records also before the last change to the peak hold. The core ``csa`` is its schematic too, because no configuration
+under ``runs/`` gives it a ``[[cell]]`` with a ``layout`` key. The count-rate record is the exception: its
+trains drive the Verilog-A model, fitted at each corner from block runs on the same schematics. Each run used
+two cores at most unless its section says otherwise.
 
 ============================ ================================= =========================================
 target                       configuration                     what it shows
@@ -23,6 +26,9 @@ target                       configuration                     what it shows
 ``make noise_record``        ``runs/noise_record.toml``        output noise spectrum, and ENC against the sensor capacitance
 ``make count_rate``          ``runs/count_rate.toml``          baseline, pile-up and recovery of the model under Poisson trains of hits
 ``make kickback``            ``runs/kickback.toml``            a 4,000 electron peak with ``hit`` switching and with ``hit`` idle
+``make hold_mismatch``       ``runs/hold_mismatch.toml``       the peak hold's rows at three standard deviations of 20 mismatch samples at ss_cold
+``make sampling``            ``runs/sampling.toml``            what the ADC's sample does to ``held`` and what it reads
+``make firing``              ``runs/firing.toml``              the charge at which ``hit`` fires, at the corners and under mismatch
 ============================ ================================= =========================================
 
 Crossings
@@ -460,68 +466,78 @@ peaking times. Because the restorer holds the mean of ``s2`` at ``vb``, the base
 the hit rate times that area, which the table gives as the prediction from the chain. The model's own pulse
 area lies within 1.9 % (2 us) and 1.3 % (0.5 us) of the chain's at both corners.
 
-The run was ``make count_rate`` (``signoff run runs/count_rate.toml -j 2 -v``) at tt and ss_hot, and took
-984 s of wall time. It ended SIGNOFF PASS. signoff labels the figures of this command bench as measured on
-the schematic, but every figure of the trains comes from the model. Each cell gives tt, then ss_hot.
+The run was ``make count_rate`` (``signoff run runs/count_rate.toml -j 2 -v``) at tt and ss_hot on the present
+design, with the threshold, discriminator and peak hold in the chain and ``hit`` counted at code 0. Its rows took
+2,392 s, beside other runs on the same cores, and it ended SIGNOFF PASS. signoff labels the figures of this
+command bench as measured on the schematic, but every figure of the trains comes from the model. Each cell gives
+tt, then ss_hot. The counted share is the rising edges of ``hit`` after the settling over the hits injected
+there.
 
-========== =============== =============== ============== ============= ============= ================
-rate (kHz) hits            baseline shift  prediction     baseline      piled-up      peak spread
-                                 (mV)      from the chain wander (mV)   hits (%)      (% rms)
-                                           (mV)
-========== =============== =============== ============== ============= ============= ================
+========== ====== =================== =================== ============== ============== =============== ==============
+rate (kHz) hits   baseline shift (mV) prediction (mV)     wander (mV)    piled up (%)   spread (% rms)  counted (%)
+========== ====== =================== =================== ============== ============== =============== ==============
 **2 us**
-1          18              -1.4, -1.5      -0.9, -1.0     0.76, 0.68    0, 0          0.3, 0.3
-10         119             -9.2, -10.3     -9.2, -10.2    1.38, 1.25    3.4, 5.0      11.3, 11.7
-20         231             -17.5, -19.4    -18.5, -20.4   1.85, 1.78    18.2, 19.9    31.4, 32.0
-31         389             -30.2, -33.7    -28.7, -31.6   2.65, 2.52    20.8, 22.6    31.3, 32.5
-62         739             -57.4, -63.9    -57.3, -63.2   2.96, 2.64    40.7, 43.7    43.6, 45.6
-125        1,453           -114.3, -126.4  -115.6, -127.5 5.78, 5.12    62.7, 64.2    56.5, 59.5
-250        2,961           -226.6, -241.3  -231.2, -255.0 10.2, 8.1     88.9, 92.3    81.8, 85.8
-500        5,868           -349.5, not run -462.3         1.10          98.6          108.3
+1          18     -1.5, -1.6          -1.0, -1.1          0.80, 0.69     0.0, 0.0       0.3, 0.3        100.0, 100.0
+10         119    -9.7, -10.7         -9.7, -10.6         1.46, 1.26     4.2, 5.0       11.5, 12.0      95.8, 95.0
+20         231    -18.3, -20.3        -19.4, -21.2        1.96, 1.82     19.1, 21.2     31.7, 32.7      85.7, 84.4
+31         389    -31.7, -35.2        -30.1, -32.9        2.80, 2.57     21.6, 24.4     31.8, 33.5      81.8, 79.2
+62         739    -60.2, -66.8        -60.2, -65.7        3.13, 2.68     41.8, 46.0     44.4, 47.2      69.6, 64.9
+125        1,453  -120.0, -132.5      -121.3, -132.5      6.15, 5.25     63.7, 66.5     57.6, 61.8      57.1, 54.2
+250        2,961  -239.0, -255.7      -242.6, -264.9      11.05, 8.76    89.8, 92.5     83.4, 89.3      42.2, 39.8
+500        5,868  -374.4, -347.4      -485.1, -529.9      1.23, 0.40     98.6, 98.6     110.4, 117.6    20.0, 17.1
 **0.5 us**
-1          13              -0.19, -0.21    -0.20, -0.22   0.12, 0.11    0, 0          0.4, 0.5
-10         112             -1.95, -2.20    -2.03, -2.25   0.39, 0.37    1.8, 1.8      13.2, 13.2
-20         212             -3.66, -4.10    -4.07, -4.49   0.49, 0.47    2.8, 3.8      5.7, 7.0
-31         393             -6.70, -7.48    -6.30, -6.96   0.57, 0.53    6.9, 7.4      20.1, 20.3
-62         763             -13.0, -14.5    -12.6, -13.9   1.12, 1.08    12.3, 12.7    21.8, 23.3
-100        1,225           -20.8, -23.3    -20.3, -22.5   1.12, 1.06    18.3, 20.0    27.6, 29.0
-200        2,428           -41.7, -46.5    -40.7, -44.9   1.66, 1.51    32.4, 34.4    39.3, 41.8
-400        4,870           -83.0, -92.1    -81.3, -89.8   2.40, 2.26    53.9, 56.9    50.7, 54.0
-800        9,604           -163.3, -178.6  -162.6, -179.6 2.90, 2.52    78.1, 79.6    75.0, 79.5
-1600       19,293          -305.5, -301.6  -325.2, -359.2 1.78, 0.95    95.2, 97.9    98.5, 104.0
-========== =============== =============== ============== ============= ============= ================
+1          13     -0.19, -0.21        -0.20, -0.22        0.12, 0.10     0.0, 0.0       0.4, 0.4        100.0, 100.0
+10         112    -1.95, -2.19        -2.04, -2.23        0.39, 0.36     1.8, 1.8       13.3, 13.2      99.1, 99.1
+20         212    -3.66, -4.08        -4.08, -4.46        0.50, 0.45     2.8, 3.3       5.5, 7.1        97.2, 97.2
+31         393    -6.69, -7.43        -6.33, -6.92        0.57, 0.52     6.9, 7.6       20.1, 20.5      94.7, 93.9
+62         763    -12.98, -14.42      -12.65, -13.84      1.13, 1.05     12.2, 12.8     21.8, 23.5      90.8, 89.4
+100        1,225  -20.79, -23.13      -20.40, -22.32      1.12, 1.03     18.4, 20.2     27.6, 29.2      86.0, 84.5
+200        2,428  -41.63, -46.21      -40.80, -44.64      1.68, 1.46     32.2, 34.7     39.2, 42.1      76.7, 73.8
+400        4,870  -82.94, -91.72      -81.61, -89.29      2.41, 2.22     53.6, 57.4     50.6, 54.5      63.2, 60.1
+800        9,604  -163.6, -179.3      -163.2, -178.6      2.95, 2.53     78.3, 80.4     74.8, 80.5      48.5, 45.7
+1,600      19,293 -313.5, -315.8      -326.4, -357.1      2.09, 1.22     93.2, 97.8     98.4, 105.5     35.5, 24.4
+3,200      38,583 -383.1, not run     -652.9, not run     0.05, not run  99.0, not run  132.0, not run  14.9, not run
+========== ====== =================== =================== ============== ============== =============== ==============
 
 ======================================================= ============== ============== ==============
 figure                                                  limit          tt             ss_hot
 ======================================================= ============== ============== ==============
-single pulse in the train bench, 2 us, 0.5 us (mV)      printed        292.2, 297.3   283.5, 284.4
-isolated peak, 2 us at 31 kHz (mV)                      240 to 360     294.6          282.9
-isolated peak, 0.5 us at 20 and 100 kHz (mV)            240 to 360     298.7, 299.8   285.9, 286.8
+single pulse in the train bench, 2 us, 0.5 us (mV)      printed        294.4, 299.8   277.4, 280.2
+isolated peak, 2 us at 31 kHz (mV)                      240 to 360     296.8          278.9
+isolated peak, 0.5 us at 20 and 100 kHz (mV)            240 to 360     301.5, 302.5   281.8, 282.5
 recovers, 2 us at 31 kHz, 0.5 us at 20 and 100 kHz      1              1, 1, 1        1, 1, 1
-highest rate that recovers, 2 us (kHz)                  printed        250            125
-first rate that does not, 2 us (kHz)                    printed        500            250
-highest rate that recovers, 0.5 us (kHz)                printed        800            800
-first rate that does not, 0.5 us (kHz)                  printed        1,600          1,600
-Isat less the leakage over one hit's charge (kHz)       printed        13.2           19.8
+highest rate that recovers, 2 us (kHz)                  printed        250            250
+first rate that does not, 2 us (kHz)                    printed        500            500
+highest rate that recovers, 0.5 us (kHz)                printed        1,600          800
+first rate that does not, 0.5 us (kHz)                  printed        3,200          1,600
+Isat less the leakage over one hit's charge (kHz)       printed        14.4           21.2
+counted hits, 2 us at 1 and 31 kHz (%)                  printed        100, 81.8      100, 79.2
+counted hits, 0.5 us at 1 and 100 kHz (%)               printed        100, 86.0      100, 84.5
 ======================================================= ============== ============== ==============
 
-The baseline falls with the hit rate as the pulse area predicts, by 0.92 mV per kHz on the 2 us range and 0.20
-mV per kHz on the 0.5 us range at tt. The isolated peaks stay within 1.3 % of the single pulse at both corners up
-to 125 kHz on the 2 us range and 400 kHz on the 0.5 us range. The chain stops recovering where the fallen baseline meets
-the follower's floor at ``vss``. At tt on the 2 us range the baseline stood at 131 mV under 250 kHz and
-isolated peaks were 0.3 % low, and at 500 kHz it stood at 8 mV and they were 34 % low. At ss_hot the 250 kHz
-rung lost 6.2 %, so that corner stops one rung earlier. The plan's limit of Isat less the leakage over one
-hit's charge does not apply, because Mf's current is not held at Isat: the model carries its diode law, and
-V(in) less V(amp) peaked at 81 mV at tt under 31 kHz and 107 mV under 250 kHz on the 2 us range.
+The baseline falls with the hit rate as the pulse area predicts, by 0.97 mV per kHz on the 2 us range and 0.20
+mV per kHz on the 0.5 us range at tt. The isolated peaks stay within 1.4 % of the single pulse at both corners up
+to 125 kHz on the 2 us range and 800 kHz on the 0.5 us range. The chain stops recovering where the fallen
+baseline meets the follower's floor at ``vss``. At tt on the 2 us range the baseline stood at 144 mV under
+250 kHz and isolated peaks were 0.2 % high, and at 500 kHz it stood at 9 mV and they were 33 % low. On the
+0.5 us range at tt the 1,600 kHz rung kept the isolated peaks within 4.2 % at a baseline of 70 mV, and at
+ss_hot it lost 17 %. The plan's limit of Isat less the leakage over one hit's charge does not apply, because
+Mf's current is not held at Isat: the model carries its diode law, and V(in) less V(amp) peaked at 80 mV at tt
+under 31 kHz and 106 mV under 250 kHz on the 2 us range.
 
 The model holds the follower's floor but not the swing of ``s1`` and ``s2``. At 250 kHz on the 2 us range at
-tt, the follower's fitted gain puts ``s2`` about 0.26 V below its rest level. Whether the second
+tt, ``out``'s baseline has fallen by 239 mV and ``s2``'s by as much over the follower's gain. Whether the second
 stage keeps its gain there was not run on the transistors, so the highest rates above are upper bounds.
 
 The piled-up share and the peak spread count every hit after the settling. At the lower rates a few hits that
-fall on another's pulse carry most of the spread, so the spread does not rise evenly with the rate (13.2 % at
-10 kHz and 5.7 % at 20 kHz on the 0.5 us range at tt). The baseline wander is the rms spread of the baseline
-samples. At tt it grows to 10.2 mV at 250 kHz on the 2 us range and to 2.9 mV at 800 kHz on the 0.5 us range.
+fall on another's pulse carry most of the spread, so the spread does not rise evenly with the rate (13.3 % at
+10 kHz and 5.5 % at 20 kHz on the 0.5 us range at tt). The baseline wander is the rms spread of the baseline
+samples. At tt it grows to 11.1 mV at 250 kHz on the 2 us range and to 2.9 mV at 800 kHz on the 0.5 us range.
+
+A hit that arrives while ``out`` still stands above the threshold from the one before makes no new edge on
+``hit``, so the counted share falls with the rate as the chance that the next hit comes within a few peaking
+times: 95.8 % at 10 kHz and 81.8 % at 31 kHz on the 2 us range, and 99.1 % at 10 kHz and 86.0 % at 100 kHz on
+the 0.5 us range, at tt. A microcontroller that counts ``hit`` edges counts every hit that stands alone.
 
 .. image:: pileup.png
 
@@ -549,8 +565,108 @@ difference                0.34 mV        0.15 mV
 The difference is some 47 and 21 electrons, less than the 56 electrons that one 1.8 V edge puts through 5 aF,
 because ``hit`` rises while the pulse is already rising and its falling edge comes after the peak.
 
-The count-rate record was not made again with ``hit`` in the chain. Its run on the present design stopped at
-3.2 MHz on the 0.5 us range on an error in ``measure/count_rate.tcl``, since mended, and its table, which the
-section above does not use, counted 100 % of the hits on ``hit`` at 1 kHz, 95.8 % at 10 kHz and 81.8 % at
-31 kHz on the 2 us range at tt, on the model.
 
+
+Peak hold under mismatch
+------------------------
+
+``make hold_mismatch`` (``signoff run runs/hold_mismatch.toml``) runs the ``hold`` bench on 20 fixed-seed
+mismatch samples at ss_cold, where the held error and the release time were largest over the corners, on both
+ranges at code 0, every cell from its schematic. Each row holds the mean plus three standard deviations of the
+20 samples to the project row's limit, and ``hit`` must stay low after every release.
+
+The first run, on the design that released the hold node onto ``baseline_copy``, ended SIGNOFF FAIL. The held
+error reached 7.2 % on one sample and 8.66 % (4,000 electrons, 0.5 us range) and 8.82 % (40,000 electrons,
+2 us range) at three standard deviations, against 2 %, while droop, release and release quiet passed. The
+second run, on the present design, which releases the node to a floor under the copy and lets the detector
+lift it to ``out``, ended SIGNOFF PASS.
+
+================================== ====== ====== ====== ===========
+figure                             range  mean   sd     mean + 3 sd
+================================== ====== ====== ====== ===========
+held error, 4,000 e (%)            2 us   0.28   0.14   0.70
+held error, 4,000 e (%)            0.5 us 0.16   0.024  0.23
+held error, 40,000 e (%)           2 us   0.42   0.15   0.85
+held error, 40,000 e (%)           0.5 us 0.32   0.12   0.70
+droop over 50 us (%)               2 us   0.0060 0.0004 0.0073
+droop over 50 us (%)               0.5 us 0.0055 0.0004 0.0066
+release (ns)                       2 us   725    18     780
+release (ns)                       0.5 us 744    16     791
+``out`` moved by the release (%)   2 us   0.12   0.012  0.15
+``out`` moved by the release (%)   0.5 us 0.17   0.003  0.18
+================================== ====== ====== ====== ===========
+
+The held errors are shares of the 40,000 electron peak. The limits are 2 % for the held error, 1 % for the droop and the move of ``out``, and 1 us for the release.
+
+The ADC's sample on ``held``
+----------------------------
+
+``make sampling`` (``signoff run runs/sampling.toml``) loads ``held`` with 0.15 pF of routing and connects the
+ADC's 2 pF through a 1 kohm switch, five peaking times after each of ten 40,000 electron hits at code 0. The
+capacitor is precharged before each sample, to ``vss`` for five reads and to ``vdd`` for five, for sampling
+times of 100, 250 and 500 ns and 1 and 2 us, and each read ends with a release. ``measure/sampling.tcl`` gives
+what the capacitor holds when its switch opens against ``held`` just before it closed, how long ``held`` takes
+to come back within 1 % of the peak, and how far ``held`` and the hold node stay moved after the sample, each
+against the hit's peak above ``held``'s released level. The run was at tt and ss_cold on both ranges, every cell
+from its schematic.
+
+The first run, on the design whose detector compared ``out`` with ``held`` itself, ended SIGNOFF FAIL. A sample
+from ``vss`` left the hold node 28.2 to 30.2 % of the peak higher, and the ADC read 27.5 to 29.4 % high at
+1 us. The second run, with the detector on the sense follower, ended SIGNOFF PASS.
+
+=============================================== ================ ================
+figure, worst over tt and ss_cold, both ranges  from ``vss``     from ``vdd``
+=============================================== ================ ================
+ADC error, 100 ns sample (%)                    -79.0            +205.9
+ADC error, 250 ns sample (%)                    -3.43            +32.6
+ADC error, 500 ns sample (%)                    -0.024           +0.14
+ADC error, 1 us sample (%)                      -0.0091          -0.0082
+ADC error, 2 us sample (%)                      -0.0090          -0.0081
+``held`` back within 1 %, 1 us sample (ns)      305              410
+``held`` moved after a 1 us sample (%)          -0.0088          -0.0079
+hold node moved after a 1 us sample (%)         -0.0090          -0.0081
+``out`` moved by a 1 us sample (%)              0.35             0.34
+=============================================== ================ ================
+
+The rows hold the ADC's error and ``held``'s move for a 1 us sample to 1 % and 0.1 %. A sampling time of
+500 ns or more reads ``held`` within 0.15 % whatever the capacitor held before.
+
+Firing charge of ``hit``
+------------------------
+
+``make firing`` (``signoff run runs/firing.toml``) finds the charge of a single hit that first fires ``hit``.
+Each rung of the ladder is its own transient from the operating point, since hits 10 peaking times apart in one
+transient let the baseline holder ratchet up by 3 % before the ladder fired. A coarse ladder 8 % of nominal
+apart from 80 %, carried on up to 200 % or down to 40 % when needed, is followed by three rungs 2 % apart under
+the first coarse rung that fired, and the firing charge is midway between the last quiet rung and the first
+that fires. ``measure/firing.tcl`` also gives the DAC's height and the holder's offset before the charge, and
+fails a record in which ``hit`` rises before the charge, never fires or fires at its lowest rung. The run covered
+the five corners on both ranges at codes 0, 7 and 15, and 20 fixed-seed mismatch samples at tt on the 0.5 us
+range at codes 0 and 15, every cell from its schematic, with six cores, and took 935 s for its rows.
+
+The first run, on the design whose DAC offset unit equalled the others, put code 0 at 111 to 121 % of nominal
+over the corners, outside the goal of 85 to 115 % at ss_hot, ss_cold and ff_hot, with codes 7 and 15 at 95 to
+109 %, and ended SIGNOFF FAIL. The second, on the present design, ended SIGNOFF FAIL on its mismatch rows alone: every corner row
+passed, with every code at 95 to 109 % of nominal, ``hit`` never quiet on a rung above the firing charge and
+never firing twice.
+
+======= ====== ========== ========== ===========
+corner  range  code 0 (%) code 7 (%) code 15 (%)
+======= ====== ========== ========== ===========
+tt      2 us   99         99         99
+tt      0.5 us 101        99         99
+ss_hot  2 us   105        105        105
+ss_hot  0.5 us 107        107        105
+ss_cold 2 us   103        107        107
+ss_cold 0.5 us 105        109        107
+ff_cold 2 us   97         97         95
+ff_cold 0.5 us 101        97         97
+ff_hot  2 us   99         95         95
+ff_hot  0.5 us 105        97         97
+======= ====== ========== ========== ===========
+
+Over the 20 samples code 15 fired at 91 to 109 % of nominal, mean 98.3 % and standard deviation 5.2 %, so its
+mean less three standard deviations, 82.6 %, misses the goal. The holder's offset had a standard deviation of
+3.6 mV (from -8.4 to +5.2 mV) and the DAC's height 1.9 mV. At code 0 thirteen samples gave a figure, from 45 to
+199 %, five held ``hit`` high from the operating point and two did not fire by 200 %, so the three mismatch
+rows end in error. The spread is an open item in the pending list.

@@ -447,11 +447,13 @@ proc waveform::recovery {times values start next band} {
         }
 
         # crossing into the band after the last sample outside it
+        # The edge is the one on the outside sample's side, since the next sample may lie across the baseline.
         lassign [lrange $times $outside $outside+1] t0 t1
         lassign [lrange $values $outside $outside+1] v0 v1
-        set d0 [expr {abs($v0 - $baseline)}]
-        set d1 [expr {abs($v1 - $baseline)}]
-        set settled [expr {$d0 == $d1 ? $t1 : $t0 + ($t1 - $t0) * ($d0 - $band) / ($d0 - $d1)}]
+        set d0 [expr {$v0 - $baseline}]
+        set d1 [expr {$v1 - $baseline}]
+        set edge [expr {$d0 > 0 ? $band : -$band}]
+        set settled [expr {$d0 == $d1 ? $t1 : $t0 + ($t1 - $t0) * ($d0 - $edge) / ($d0 - $d1)}]
     }
     dict create baseline $baseline excursion $excursion settling [expr {$settled - $start}] \
         shift [expr {[mean $times $values $quiet $next] - $baseline}]

@@ -76,11 +76,12 @@ module hunshape(in, out, rng, thr0, thr1, thr2, thr3, release_pin, hit, held, ir
     `instance parameter real hit_resistance = 2e3 from (0:inf);
 
     // peak hold
-    `instance parameter real hold_tau = 36e-9 from (0:inf);
+    `instance parameter real hold_tau = 5e-9 from (0:inf);
     `instance parameter real hold_width = 0.2e-3 from (0:inf);
     `instance parameter real hold_droop = 1 from (0:inf);
     `instance parameter real release_delay = 100e-9 from (0:inf);
     `instance parameter real release_tau = 100e-9 from (0:inf);
+    `instance parameter real release_depth = 0.06 from [0:inf);
     `instance parameter real held_resistance = 1e3 from (0:inf);
 
     // supply and reference
@@ -173,12 +174,12 @@ module hunshape(in, out, rng, thr0, thr1, thr2, thr3, release_pin, hit, held, ir
         release_level = 0.5 * (1 + tanh((V(release_pin, vss) - 0.5 * V(vdd, vss)) / 0.05));
         I(released) <+ release_delay * ddt(V(released)) + V(released) - release_level;
 
-        // The hold node charges only towards a higher out, droops slowly, and while released returns to the
-        // holder's level.
+        // The hold node charges only towards a higher out, droops slowly, and while released returns to a
+        // floor under the holder's level, from which it charges to out once released no more.
         charging = V(out, vss) - V(peak);
         charging = charging > 30 * hold_width ? charging : hold_width * ln(1 + exp(charging / hold_width));
         I(peak) <+ ddt(V(peak)) - (1 - V(released)) * charging / hold_tau + hold_droop
-            + V(released) * (V(peak) - V(holder)) / release_tau;
+            + V(released) * (V(peak) - V(holder) + release_depth) / release_tau;
         I(held, vss) <+ (V(held, vss) - V(peak)) / held_resistance;
 
         // supply and reference

@@ -55,7 +55,9 @@ xinverter3_n thr3_b thr3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218
 * discriminator's follower always sinks sixteen units.
 
 * offset unit, always into ref
-xunit_offset ref unit_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* It is 15 % longer than a unit, 1.2 mV less, because the comparator fires about that far above ref on a
+* pulse that only just crosses it, which put code 0 at 111 to 121 % of its nominal charge.
+xunit_offset ref unit_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=18.4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * bit 0, one unit
 xunit0a bit0 unit_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -272,3 +272,10 @@ test report-infinite {an infinite figure is not printed} -body {
 } -returnCodes error -result {gain_ratio came out as inf}
 
 tcltest::cleanupTests
+
+test recovery-across-baseline {a return that steps across the baseline settles where it crosses the near edge} -body {
+    set times {0 0.5e-6 1e-6 2e-6 3e-6 4e-6 6e-6 10e-6}
+    set values {0 0 0 -0.1 -0.02 0.004 0 0}
+    set result [waveform::recovery $times $values 1e-6 10e-6 0.005]
+    near [dict get $result settling] [expr {2e-6 + 1e-6 * 0.015 / 0.024}] 1e-12
+} -result ok

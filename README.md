@@ -30,9 +30,11 @@ Three cells let a microcontroller that sleeps between hits use the chain. `thres
 Vbe / R1 and Delta Vbe / R2) across poly matched to its load, so that the threshold is (code + 1) x 1,250
 electrons times the chain's gain. `discriminator` holds a copy of the output's baseline on 10 pF through a
 slew-limited transconductor that never stops tracking, and compares `out` with that copy plus the threshold, with
-about 3 mV of hysteresis, to drive `hit`. `peak_hold` charges a 2 pF hold node one way towards `out`, with its
-follower to `held` inside the loop, and `release` returns the node to a second copy of the baseline that nothing
-else uses.
+about 3 mV of hysteresis, to drive `hit`. `peak_hold` charges a 2 pF hold node one way until a sense follower,
+a copy of the follower that drives `held` which nothing outside loads, reaches `out`. `release` returns the node
+to a floor 60 mV under a second copy of the baseline that nothing else uses, and once it falls the detector lifts
+the node to `out`, so the released level and the peak carry the same offsets and the ADC's sample cannot charge
+the node.
 
 ## Ports
 
@@ -44,60 +46,56 @@ else uses.
 | `thr0` to `thr3` | input | 1.8 V CMOS levels, threshold code = thr0 + 2 thr1 + 4 thr2 + 8 thr3; gates only |
 | `hit` | output | 1.8 V CMOS, high while `out` stands above the baseline by more than the threshold; drives 0.5 pF |
 | `held` | output | the highest level of `out` since the last release, for the ADC's 2 pF; valid from one peaking time after `hit` rises until `release` |
-| `release` | input | 1.8 V CMOS, high returns `held` to the baseline within 1 us; hold it high from power-up until the first read |
+| `release` | input | 1.8 V CMOS, high pulls `held` some 80 to 90 mV under the baseline within 1 us, and its fall returns `held` to the baseline; hold it high from power-up until the first read |
 | `iref` | input | PTAT reference current sunk into the IP, 1.0 uA at 27 C |
 | `vdd`, `vss` | supply | 1.62 to 1.98 V, ground |
 
 ## Results
 
-The datasheet, `doc/datasheet.rst`, gives these figures with the baseline, range-change, count-rate and area
-figures and the plots.
+The datasheet, `doc/datasheet.rst`, gives these figures with each code's threshold in electrons at every corner, the
+baseline, range-change, count-rate and area figures and the plots.
 
-Every figure in the table comes from one run of `make test` (`signoff run signoff/hunshape.toml`) over the five
-corners (tt; ss at 1.62 V and 0 or 70 C; ff at 1.98 V and 0 or 70 C) and 20 fixed-seed mismatch samples. The
-chain ran with the extracted core (`csa`, capacitance only) and every other cell from its schematic; signoff
-labels these figures schematic because only the core has a layout. The worst case is given with its corner;
-rows that are not met are listed with their reasons in `signoff/pending`.
+Every figure in the table comes from the last clean-clone run of `.ci/run`, which runs `make test` (`signoff run
+signoff/hunshape.toml`) over the five corners (tt; ss at 1.62 V and 0 or 70 C; ff at 1.98 V and 0 or 70 C) and 20
+fixed-seed mismatch samples, with the threshold, discriminator and peak hold in the chain. The chain ran with the
+extracted core (`csa`, capacitance only) and every other cell from its schematic; signoff labels these figures
+schematic because only the core has a layout. The worst case is given with its corner; rows that are not met are
+listed with their reasons in `signoff/pending`.
 
 | row | limit | range | tt | worst (corner) | met |
 |---|---|---|---|---|---|
-| peak amplitude, 40,000 e | 240 to 360 mV | 2 us | 292.3 mV | 269.0 mV (ss_cold), 302.0 mV (ff_hot) | yes |
-| peak amplitude, 40,000 e | 240 to 360 mV | 0.5 us | 288.9 mV | 264.4 mV (ss_cold), 296.9 mV (ff_hot) | yes |
-| peaking time | 1500 to 2500 ns | 2 us | 1902 ns | 1631 ns (ff_cold), 2202 ns (ss_hot) | yes |
-| peaking time | 375 to 625 ns | 0.5 us | 499 ns | 442 ns (ff_cold), 566 ns (ss_hot) | yes |
+| peak amplitude, 40,000 e | 240 to 360 mV | 2 us | 292.7 mV | 269.3 mV (ss_cold), 302.4 mV (ff_hot) | yes |
+| peak amplitude, 40,000 e | 240 to 360 mV | 0.5 us | 289.3 mV | 264.7 mV (ss_cold), 297.3 mV (ff_hot) | yes |
+| peaking time | 1500 to 2500 ns | 2 us | 1903 ns | 1632 ns (ff_cold), 2203 ns (ss_hot) | yes |
+| peaking time | 375 to 625 ns | 0.5 us | 499 ns | 443 ns (ff_cold), 567 ns (ss_hot) | yes |
 | undershoot, 40,000 e | at most 3 % | 2 us | 0.21 % | 0.22 % (ss_hot) | yes |
-| undershoot, 4,000 e | at most 3 % | 2 us | 0.27 % | 0.36 % (ff_hot) | yes |
+| undershoot, 4,000 e | at most 3 % | 2 us | 0.26 % | 0.35 % (ff_hot) | yes |
 | undershoot, 40,000 e | at most 3 % | 0.5 us | 0.00 % | 0.02 % (ss_cold) | yes |
 | undershoot, 4,000 e | at most 3 % | 0.5 us | 0.18 % | 0.25 % (ff_hot) | yes |
-| ENC, 3 pF and 100 pA | at most 300 e (ss_hot) | 2 us | | 252.0 e (ss_hot) | yes |
-| ENC, 3 pF and 100 pA | at most 400 e (ss_hot) | 0.5 us | | 314.7 e (ss_hot) | yes |
-| ENC, stretch | at most 200 e (tt) | 2 us | 237.3 e | | no |
+| ENC, 3 pF and 100 pA | at most 300 e (ss_hot) | 2 us | | 249.3 e (ss_hot) | yes |
+| ENC, 3 pF and 100 pA | at most 400 e (ss_hot) | 0.5 us | | 313.1 e (ss_hot) | yes |
+| ENC, stretch | at most 200 e (tt) | 2 us | 234.6 e | | no |
 | CSA phase margin, 1 to 5 pF | at least 55 deg | both | 87.9 deg (1 pF, 2 us) | 81.4 deg (ss_cold, 1 pF, 2 us) | yes |
 | shaper phase margin | at least 55 deg | both | 106.0 deg (0.5 us) | 101.8 deg (ff_cold, 0.5 us) | yes |
 | integrator phase margin | at least 55 deg | both | 82.1 deg (0.5 us) | 80.9 deg (ff_hot, 0.5 us) | yes |
 | replica phase margin | at least 55 deg | both | 96.2 deg | 95.4 deg (ss_hot) | yes |
 | restorer phase margin | at least 55 deg | both | 89.9 deg | 89.8 deg (ff_hot, 2 us) | yes |
-| start-up, peak 5 ms after the supply ramp | 240 to 360 mV | 2 us | 292.3 mV | 268.6 mV (ss_cold), 302.0 mV (ff_hot) | yes |
-| power, idle, with the three hit-detection cells | at most 0.72 mW (tt) | 0.5 us | 0.663 mW | | yes |
-| undershoot, 20 mismatch samples | at most 3 % | 0.5 us | | 0.78 % | yes |
+| start-up, peak 5 ms after the supply ramp | 240 to 360 mV | 2 us | 292.7 mV | 268.9 mV (ss_cold), 302.4 mV (ff_hot) | yes |
+| power, idle, with the three hit-detection cells | at most 0.72 mW (tt) | 0.5 us | 0.676 mW | | yes |
+| undershoot, 20 mismatch samples | at most 3 % | 0.5 us | | 0.85 % | yes |
 | output baseline, 20 mismatch samples (project row) | 0.3 to 0.6 V | 0.5 us | | 347 to 436 mV | yes |
 | output baseline, 20 mismatch samples at ss_cold and ff_hot (project row) | 0.3 to 0.6 V | both | | 312 mV (ss_cold) to 473 mV (ff_hot) | yes |
-| peak, 20 mismatch samples (project row) | 240 to 360 mV | 0.5 us | | 282.8 to 293.1 mV | yes |
-| peak, mean and 3 sd of 20 mismatch samples (project rows) | 240 to 360 mV | both | | 252.6 mV (ss_cold, 0.5 us), 313.3 mV (ff_hot, 2 us) | yes |
-| peaking time, mean and 3 sd of 20 mismatch samples (project row) | 1500 to 2500 ns | 2 us | | 1634 ns (ff_hot), 2248 ns (ss_cold) | yes |
-| peaking time, mean and 3 sd of 20 mismatch samples (project row) | 375 to 625 ns | 0.5 us | | 438 ns (ff_hot), 581 ns (ss_cold) | yes |
+| peak, 20 mismatch samples (project row) | 240 to 360 mV | 0.5 us | | 283.1 to 293.5 mV | yes |
+| peak, mean and 3 sd of 20 mismatch samples (project rows) | 240 to 360 mV | both | | 252.8 mV (ss_cold, 0.5 us), 313.8 mV (ff_hot, 2 us) | yes |
+| peaking time, mean and 3 sd of 20 mismatch samples (project row) | 1500 to 2500 ns | 2 us | | 1634 ns (ff_hot), 2249 ns (ss_cold) | yes |
+| peaking time, mean and 3 sd of 20 mismatch samples (project row) | 375 to 625 ns | 0.5 us | | 439 ns (ff_hot), 581 ns (ss_cold) | yes |
 | baseline spread, stretch | none | 0.5 us | 23.3 mV sigma | | |
-| INL, 4,000 to 40,000 e, stretch | at most 1 % | both | 0.09 % | | yes |
+| INL, 4,000 to 40,000 e, stretch | at most 1 % | both | 0.07 % | | yes |
 | transconductor unit error at 135 mV (project row) | at most 2 % | | 1.32 % | 2.55 % (ss_cold) | no |
 | transconductor unit error at 353 mV (project row) | at most 2 % | | 0.83 % | 1.54 % (ss_cold) | yes |
-| model agreement | at most 5 % | 2 us | 0.34 % | 1.58 % (ss_hot) | yes |
-| model agreement | at most 5 % | 0.5 us | 0.50 % | 2.57 % (ss_hot) | yes |
+| model agreement | at most 5 % | 2 us | 0.51 % | 1.41 % (ss_hot) | yes |
+| model agreement | at most 5 % | 0.5 us | 0.20 % | 2.32 % (ss_hot) | yes |
 | model's own peak (project rows) | 240 to 360 mV | both | 291.3 mV, 290.3 mV | 268.8 mV (ss_cold), 301.7 mV (ff_hot) | yes |
-
-The last clean-clone run, with the threshold, discriminator and peak hold in the chain, gave the same figures
-as this table within 0.5 % except these: peak 292.7 mV (tt, 2 us) and 269.3 mV (ss_cold, 2 us), ENC 249.3 e
-(2 us) and 313.1 e (0.5 us) at ss_hot and 234.6 e at tt, and power 0.663 mW. The other rows of the table come
-from the run before those cells were added.
 
 ### Hit detection and peak hold
 
@@ -110,19 +108,24 @@ at every corner unless a row says otherwise.
 | a hit of half the code's nominal threshold never fires `hit` | every case | met |
 | threshold step between adjacent codes, 20 samples at tt | above 0 | 8.23 mV least |
 | threshold step between adjacent codes, every corner | above 0 | 9.04 mV least (ff_hot) |
+| charge that fires `hit`, codes 0, 7 and 15, both ranges (`make firing`, datasheet goal) | within 15 % of nominal | 95 to 109 % |
+| the same, code 15, 20 samples at tt, 0.5 us, mean less 3 sd (`make firing`) | 85 % of nominal at least | 82.6 %, and code 0 holds `hit` high on 5 samples; pending |
+| charge to `hit` rising, code 0, 4,000 and 40,000 e | | 261 to 830 ns and 159 to 340 ns |
 | five 40,000 electron hits at 31 kHz, code 3, 2 us range, each fires once | every hit | met |
-| held less its released level against `out`, 4,000 e | within 2 % of the 40,000 e peak | 0.90 % (ss_cold, 0.5 us) |
-| held less its released level against `out`, 40,000 e | within 2 % | 1.14 % (ss_cold, 2 us) |
-| droop of `held` over 50 us | at most 1 % | 0.046 % (ff_cold, 0.5 us) |
-| release, `held` back within 1 % | at most 1 us | 656 ns (ss_cold, 0.5 us) |
-| release quiet, codes 0 and 15: `hit` stays low, `out` moves | no edge, at most 1 % | met, 0.26 % (ff_cold) |
+| held less its released level against `out`, 4,000 e | within 2 % of the 40,000 e peak | 0.38 % (ff_hot, 2 us) |
+| held less its released level against `out`, 40,000 e | within 2 % | 0.48 % (ss_hot, 0.5 us) |
+| droop of `held` over 50 us | at most 1 % | 0.015 % (ff_hot, 2 us) |
+| release, `held` within 1 % of its floor | at most 1 us | 746 ns (ss_cold, 0.5 us) |
+| release quiet, codes 0 and 15: `hit` stays low, `out` moves | no edge, at most 1 % | met, 0.25 % (ff_cold) |
 | baseline holder, 5 ms after the supply ramp and 3 ms after each `rng` toggle: `hit` low and code 0 fires on twice its threshold | every case | met |
-| model's held top against the transistors' | at most 5 % | 2.85 % (ff_hot, 0.5 us) |
+| model's held top against the transistors' | at most 5 % | 2.28 % (ff_hot, 0.5 us) |
 | model's rise of `hit` against the transistors' | within 50 ns | 19.7 ns (ss_hot, 2 us) |
 
 The lowest code that the output noise crosses less than once a second, by Rice's formula on `.noise` of the chain
 from 1 Hz and the nominal threshold, is code 1 on both ranges at tt and ss_hot. Code 0 lies 5.3 standard
-deviations up at tt on the 2 us range and is crossed about once a second. The planted DAC fault (two bit weights
+deviations up at tt on the 2 us range and is crossed about once a second. Under mismatch the comparator's and
+holder's offsets spread the threshold far more than noise does, and the datasheet advises code 2 or above without a
+trim. The planted DAC fault (two bit weights
 exchanged) is caught by the monotonic row. `make timing` draws a read: `hit` rises, `held` is sampled, `release`
 is pulsed.
 
@@ -137,14 +140,14 @@ extracted core.
 
 | figure | range | corner | mean | sd | mean - 3 sd | mean + 3 sd | limit |
 |---|---|---|---|---|---|---|---|
-| peak amplitude (mV) | 2 us | ss_cold | 267.8 | 4.67 | 253.8 | 281.9 | 240 to 360 |
-| peak amplitude (mV) | 2 us | ff_hot | 300.9 | 4.15 | 288.4 | 313.3 | 240 to 360 |
-| peak amplitude (mV) | 0.5 us | ss_cold | 262.9 | 3.40 | 252.6 | 273.1 | 240 to 360 |
-| peak amplitude (mV) | 0.5 us | ff_hot | 295.7 | 3.23 | 286.0 | 305.4 | 240 to 360 |
-| peaking time (ns) | 2 us | ss_cold | 2197 | 17.1 | 2145 | 2248 | 1500 to 2500 |
+| peak amplitude (mV) | 2 us | ss_cold | 268.2 | 4.68 | 254.1 | 282.2 | 240 to 360 |
+| peak amplitude (mV) | 2 us | ff_hot | 301.3 | 4.15 | 288.8 | 313.8 | 240 to 360 |
+| peak amplitude (mV) | 0.5 us | ss_cold | 263.1 | 3.44 | 252.8 | 273.4 | 240 to 360 |
+| peak amplitude (mV) | 0.5 us | ff_hot | 296.1 | 3.24 | 286.4 | 305.8 | 240 to 360 |
+| peaking time (ns) | 2 us | ss_cold | 2197 | 17.1 | 2146 | 2249 | 1500 to 2500 |
 | peaking time (ns) | 2 us | ff_hot | 1666 | 10.7 | 1634 | 1698 | 1500 to 2500 |
-| peaking time (ns) | 0.5 us | ss_cold | 564.1 | 5.59 | 547.3 | 580.8 | 375 to 625 |
-| peaking time (ns) | 0.5 us | ff_hot | 448.7 | 3.52 | 438.1 | 459.3 | 375 to 625 |
+| peaking time (ns) | 0.5 us | ss_cold | 564.5 | 5.59 | 547.8 | 581.3 | 375 to 625 |
+| peaking time (ns) | 0.5 us | ff_hot | 449.2 | 3.52 | 438.6 | 459.7 | 375 to 625 |
 
 Every sample's baseline lies between 312 and 473 mV at those corners. At the crossings where the peaking time's
 extremes fall, `make crossings_mismatch` (schematic) gives 1578 to 2329 ns on the 2 us range, 422.5 to 584.2 ns on
@@ -157,7 +160,8 @@ caught by LVS. `signoff run signoff/hunshape.toml` ends SIGNOFF OPEN, the plante
 by the 0.5 us peaking-time row, and the planted stage-2 load-unit fault by the model's 2 us peak row.
 
 On the model, `make count_rate` finds the chain recovering from Poisson trains of hits up to 250 kHz on the
-2 us range and 800 kHz on the 0.5 us range at tt. The datasheet gives the baseline shift and pile-up figures.
+2 us range and 1,600 kHz on the 0.5 us range at tt, and `hit` counting 81.8 % of the hits at 31 kHz on the 2 us
+range and 86.0 % at 100 kHz on the 0.5 us range. The datasheet gives the baseline shift and pile-up figures.
 
 ![output pulse at tt on both ranges](doc/pulse.png)
 
@@ -219,17 +223,20 @@ Runs too long for CI have their own configurations under `runs/` and are recorde
     make noise_record
     make count_rate
     make kickback
+    make hold_mismatch
+    make sampling
+    make firing
 
 ## Files
 
 | folder | contents |
 |---|---|
-| `spice/` | one subcircuit a block: `bias`, `csa`, `shaper`, `ota`, `attenuator`, `integrator`, `buffer`, and the top cell `hunshape` |
-| `bench/` | ngspice testbenches: `pulse`, `peak` (one pulse to the end of its peaking-time window, for the mismatch rows), `enc`, `power`, `startup`, `linearity`, the loop benches `csa_loop`, `shaper_loop`, `integrator_loop`, `bias_loop`, `restorer_loop`, the block benches `ota_dc`, `gmc_ac`, `shaper_ac`, and `sink_current`, `input_offset`, `range_change` and `linearity_record` for the long runs, and under `bench/model/` the block runs that fit the model, its pulse bench and its pulse-train bench |
-| `measure/` | Tcl measurement of peak, baseline, peaking time, undershoot, gain ratio, ENC, linearity, recovery, noise spectra and the poly resistors' noise shares from the files the benches write, the model's fit and the pulse-train figures |
+| `spice/` | one subcircuit a block: `bias`, `csa`, `shaper`, `ota`, `attenuator`, `integrator`, `buffer`, `threshold`, `discriminator`, `peak_hold`, and the top cell `hunshape` |
+| `bench/` | ngspice testbenches: `pulse`, `peak` (one pulse to the end of its peaking-time window, for the mismatch rows), `enc`, `power`, `startup`, `linearity`, the loop benches `csa_loop`, `shaper_loop`, `integrator_loop`, `bias_loop`, `restorer_loop`, the hit-detection benches `threshold`, `threshold_dc`, `train`, `hold` and `toggle` with the pin loads they share in `pins`, the block benches `ota_dc`, `gmc_ac`, `shaper_ac`, and `sink_current`, `input_offset`, `range_change` and `linearity_record` for the long runs, and under `bench/model/` the block runs that fit the model, its pulse bench and its pulse-train bench |
+| `measure/` | Tcl measurement of peak, baseline, peaking time, undershoot, gain ratio, ENC, linearity, recovery, noise spectra, the poly resistors' noise shares and the noise's crossing rate, the edges of `hit` and the figures of `held`, from the files the benches write, the model's fit and the pulse-train figures |
 | `model/` | the Verilog-A model, compiled by `make model`, described in `doc/model.rst` |
 | `layout/` | the Magic script of the core, the script of its picture and the device-area sum (`make area`) |
 | `signoff/` | the configurations of the chain and of the drawn core, the locked limits and the pending list |
 | `runs/` | the configurations of the long runs outside CI |
 | `tests/` | tcltest suite of the measurement code, its inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | the design review table, the design failures met, the records of the long runs, the datasheet, the model's page, the pulse, corner, noise and pile-up plots with their gnuplot scripts, and the layout picture |
+| `doc/` | the design review table, the design failures met, the records of the long runs, the datasheet, the model's page, the pulse, corner, noise, pile-up and read-timing plots with their gnuplot scripts, and the layout picture |
