@@ -41,6 +41,11 @@ ileak 0 in 100p
 xdut in out rng thr0 thr1 thr2 thr3 release hit held iref vdd vss hunshape
 vss vss 0 0
 
+* operating point guess for the charge amplifier
+* The csa also solves with amp at vdd and in under va, which left the chain dead for the whole record at tt
+* on code 15 after a change elsewhere, so the solver starts from the working point near va.
+.nodeset v(in)=1.2 v(xdut.amp)=1.2
+
 * release pulses from the microcontroller through 1 kohm, 10 ns edges
 * Any level above out is a hold node's operating point, so release is high from power-up and held starts released.
 vrelease release_source 0 pwl(0 {vdd} {width} {vdd} {width+10n} 0 {rsmall} 0 {rsmall+10n} {vdd} {rsmall+width} {vdd} {rsmall+width+10n} 0

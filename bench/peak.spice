@@ -13,7 +13,7 @@ hunshape peak: one pulse, 40,000 electrons unless set, recorded to the end of it
 .param tstop={tfirst + 1.5*tpeak}
 .param vfirst={charge*electron/cdet}
 .csparam tstop={tstop}
-.csparam tmax={tpeak/200}
+.csparam tmax={tpeak/100}
 .csparam tfirst={tfirst}
 
 * supply and reference

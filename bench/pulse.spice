@@ -14,7 +14,7 @@ hunshape pulse: 40,000 then 4,000 electrons through a 3 pF sensor
 .param vfirst={40000*electron/cdet}
 .param vsecond={44000*electron/cdet}
 .csparam tstop={tstop}
-.csparam tmax={tpeak/200}
+.csparam tmax={tpeak/100}
 .csparam tfirst={tfirst}
 .csparam tsecond={tsecond}
 

@@ -147,12 +147,12 @@ Hit detection and peak hold
 
 A read runs as follows. The charge arrives, and ``hit`` rises once ``out`` stands above its baseline by more than
 the threshold, 0.16 to 1.02 us later (table below). ``held`` follows ``out`` up to its peak and keeps it. The
-microcontroller wakes on ``hit``, waits at least one peaking time after ``hit`` rises so that ``out`` has
-peaked, samples ``held`` and then pulses ``release``. Within 0.8 us of its rising edge ``held`` rests some 80 to
-90 mV under the baseline, and when it falls ``held`` rises back to the baseline within about 0.4 us (the benches
-hold each pulse for 2 us). ``hit`` falls when ``out`` falls back through the
-threshold less the comparator's hysteresis of about 3 mV. ``held`` keeps the highest ``out`` since the last
-release, so of two hits before a release it gives the larger.
+microcontroller wakes on ``hit``, waits at least one peaking time after ``hit`` rises so that ``out`` has peaked,
+samples ``held`` and then pulses ``release``. Within 0.8 us of its rising edge ``held`` rests some 80 to 90 mV
+under the baseline, and when it falls ``held`` rises back to the baseline within about 0.4 us (the benches hold
+each pulse for 2 us). ``hit`` falls when ``out`` falls back through the threshold less the comparator's
+hysteresis of about 3 mV. ``held`` keeps the highest ``out`` since the last release, so of two hits before a
+release it gives the larger.
 
 Any level of the hold node above ``out`` is an operating point of the detector, so ``held`` is undefined from
 power-up until the first release. ``release`` is therefore held high from power-up until the first read, as

@@ -398,3 +398,16 @@ Threshold offsets under mismatch
    to 109 % of nominal, but at code 0 three samples held ``hit`` high at rest and four never fired by twice the
    nominal charge. The plan counted the lowest code's margin against noise alone. The offsets are not cut in
    this design and the item stands in the pending list.
+
+Charge amplifier latched at the operating point
+   On the clean-clone run after the threshold's offset unit changed, the ``hold`` bench at tt on code 15 and
+   the 2 us range found an operating point with ``amp`` at ``vdd`` and ``in`` 0.15 V under ``va``, and the chain
+   gave no pulse for the whole record. Nothing in the csa had changed, only the solver's path. The bench now
+   gives the solver a starting guess of 1.2 V on ``in`` and ``amp``, which returns the working point.
+
+CI over its CPU budget with the faster peak detector
+   The 5 ns tracking loop of the peak detector made every chain bench take more steps, 13 % more on a pulse
+   bench and 21 % more on a hold bench alone, and the clean-clone run took 240 CPU minutes. The ``pulse`` and
+   ``peak`` benches now force a step of a 100th of the peaking time instead of a 200th, which moves the peak by
+   0.01 %, the peaking time by 0.05 ns and the undershoot by 0.0001 % points at tt and ss_cold, and halves the
+   pulse bench's cost.
