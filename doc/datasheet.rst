@@ -111,7 +111,7 @@ otherwise.
 ============================================ ====== =============== ======= =============== ============= =========
 characteristic                               range  minimum         typical maximum         limit         source
 ============================================ ====== =============== ======= =============== ============= =========
-peak amplitude above baseline (mV)           2 us   269.3 (ss_cold) 292.7   302.4 (ff_hot)  240 to 360    extracted
+peak amplitude above baseline (mV)           2 us   269.4 (ss_cold) 292.7   302.4 (ff_hot)  240 to 360    extracted
 peak amplitude above baseline (mV)           0.5 us 264.7 (ss_cold) 289.3   297.3 (ff_hot)  240 to 360    extracted
 peaking time (ns)                            2 us   1632 (ff_cold)  1903    2203 (ss_hot)   1500 to 2500  extracted
 peaking time (ns)                            0.5 us 443 (ff_cold)   499     567 (ss_hot)    375 to 625    extracted
@@ -119,8 +119,8 @@ undershoot, 40,000 e (% of peak)             2 us   0.19            0.21    0.22
 undershoot, 4,000 e (% of peak)              2 us   0.15            0.26    0.35 (ff_hot)   at most 3     extracted
 undershoot, 40,000 e (% of peak)             0.5 us 0.00            0.00    0.02 (ss_cold)  at most 3     extracted
 undershoot, 4,000 e (% of peak)              0.5 us 0.14            0.18    0.25 (ff_hot)   at most 3     extracted
-ENC, 3 pF, 100 pA (e rms)                    2 us                   234.6   249.3 (ss_hot)  300 at ss_hot extracted
-ENC, 3 pF, 100 pA (e rms)                    0.5 us                 302.9   313.1 (ss_hot)  400 at ss_hot extracted
+ENC, 3 pF, 100 pA (e rms)                    2 us                   234.5   249.3 (ss_hot)  300 at ss_hot extracted
+ENC, 3 pF, 100 pA (e rms)                    0.5 us                 302.8   313.0 (ss_hot)  400 at ss_hot extracted
 csa phase margin, 1 to 5 pF (deg)            both   81.4 (ss_cold)  87.9                    at least 55   extracted
 shaper phase margin (deg)                    both   101.8 (ff_cold) 106.0                   at least 55   extracted
 integrator phase margin (deg)                both   80.9 (ff_hot)   82.1                    at least 55   extracted
@@ -131,7 +131,7 @@ idle power (mW)                              0.5 us                 0.676       
 output baseline (mV)                         both   348.9 (ss_cold) 383.3   419.1 (ff_cold)               extracted
 integral nonlinearity, 4,000 to 40,000 e (%) 2 us                   0.05                    1 at tt       extracted
 integral nonlinearity, 4,000 to 40,000 e (%) 0.5 us                 0.07                    1 at tt       extracted
-undershoot, 20 mismatch samples (% of peak)  0.5 us                         0.85 (tt)       at most 3     extracted
+undershoot, 20 mismatch samples (% of peak)  0.5 us                         0.86 (tt)       at most 3     extracted
 model peak against the chain (%)             2 us   0.23 (ff_hot)   0.51    1.41 (ss_hot)   at most 5     model
 model peak against the chain (%)             0.5 us 0.20 (tt)       0.20    2.32 (ss_hot)   at most 5     model
 ============================================ ====== =============== ======= =============== ============= =========
@@ -176,12 +176,12 @@ baseline, as a share of the 40,000 electron peak.
 ============================================== ====== =============== ======= =============== ============= =========
 characteristic                                 range  minimum         typical maximum         limit         source
 ============================================== ====== =============== ======= =============== ============= =========
-charge to ``hit`` rising, 4,000 e (ns)         2 us   614 (ff_hot)    710     830 (ss)                      extracted
-charge to ``hit`` rising, 4,000 e (ns)         0.5 us 261 (ff_hot)    285     315 (ss)                      extracted
-charge to ``hit`` rising, 40,000 e (ns)        2 us   292 (ff_cold)   295     340 (ss_hot)                  extracted
-charge to ``hit`` rising, 40,000 e (ns)        0.5 us 159 (ff_cold)   175     185 (ss)                      extracted
+charge to ``hit`` rising, 4,000 e (ns)         2 us   579 (ff_cold)   670     790 (ss)                      extracted
+charge to ``hit`` rising, 4,000 e (ns)         0.5 us 255 (ff)        275     305 (ss)                      extracted
+charge to ``hit`` rising, 40,000 e (ns)        2 us   252 (ff_cold)   295     340 (ss_hot)                  extracted
+charge to ``hit`` rising, 40,000 e (ns)        0.5 us 155 (ff)        165     185 (ss)                      extracted
 charge to ``hit``, 40,000 e, code 15 (ns)      2 us   732 (ff_cold)   855     1020 (ss_hot)                 extracted
-charge to ``hit``, 40,000 e, code 15 (ns)      0.5 us 279 (ff_cold)   305     355 (ss)                      extracted
+charge to ``hit``, 40,000 e, code 15 (ns)      0.5 us 275 (ff_cold)   305     355 (ss)                      extracted
 threshold step between codes, DC (mV)          both   9.04 (ff_hot)   9.07    9.11 (ss_cold)  above 0       extracted
 threshold step, 20 mismatch samples (mV)       both   8.23 (tt)                               above 0       extracted
 held error, 4,000 e (%)                        2 us   0.25 (ss_cold)  0.27    0.38 (ff_hot)   at most 2     extracted
@@ -194,10 +194,10 @@ release, ``held`` within 1 % of floor (ns)     2 us   490 (ff_hot)    580     72
 release, ``held`` within 1 % of floor (ns)     0.5 us 508 (ff_hot)    615     746 (ss_cold)   at most 1000  extracted
 ``out`` moved by a release, codes 0 and 15 (%) 2 us   0.11 (ss_cold)  0.13    0.14 (ff_hot)   at most 1     extracted
 ``out`` moved by a release, codes 0 and 15 (%) 0.5 us 0.16 (ss_hot)   0.21    0.25 (ff_cold)  at most 1     extracted
-model held top against the chain (%)           2 us   0.25 (ss_cold)  0.67    1.42 (ss_hot)   at most 5     model
+model held top against the chain (%)           2 us   0.25 (ss_cold)  0.67    1.41 (ss_hot)   at most 5     model
 model held top against the chain (%)           0.5 us 0.07 (ss_cold)  1.14    2.28 (ff_hot)   at most 5     model
-model ``hit`` rising against the chain (ns)    2 us   10.1 (ss_cold)  12.1    19.7 (ss_hot)   within 50     model
-model ``hit`` rising against the chain (ns)    0.5 us 9.0 (ff_hot)    13.0    16.7 (ss_hot)   within 50     model
+model ``hit`` rising against the chain (ns)    2 us   11.5 (tt)       11.5    21.1 (ss_hot)   within 50     model
+model ``hit`` rising against the chain (ns)    0.5 us 9.6 (ff_hot)    13.8    17.6 (ss_cold)  within 50     model
 ============================================== ====== =============== ======= =============== ============= =========
 
 A corner given as ss is both ss corners. Every case of the following rows was met at every corner.
@@ -247,22 +247,22 @@ in electrons at tt's gain on the 2 us range. Every other figure is in electrons.
 ------------------- -------------------- -------------------- ------
 code nominal height min    typ    max    min    typ    max    sd
 ==== ======= ====== ====== ====== ====== ====== ====== ====== ======
-0    1,250   7.9    1,040  1,080  1,179  1,058  1,093  1,200  34
-1    2,500   17.0   2,237  2,321  2,534  2,276  2,349  2,579  51
-2    3,750   26.1   3,434  3,563  3,889  3,494  3,606  3,958  70
-3    5,000   35.2   4,631  4,804  5,244  4,711  4,862  5,336  85
-4    6,250   44.2   5,828  6,045  6,599  5,929  6,118  6,715  106
-5    7,500   53.3   7,025  7,287  7,954  7,146  7,374  8,094  120
-6    8,750   62.4   8,221  8,528  9,309  8,363  8,630  9,472  143
-7    10,000  71.5   9,418  9,768  10,663 9,580  9,886  10,850 156
-8    11,250  80.6   10,614 11,009 12,017 10,797 11,142 12,228 164
-9    12,500  89.6   11,810 12,250 13,372 12,014 12,397 13,606 177
-10   13,750  98.7   13,006 13,490 14,726 13,231 13,653 14,984 200
-11   15,000  107.8  14,202 14,731 16,079 14,448 14,908 16,362 213
-12   16,250  116.9  15,398 15,971 17,433 15,664 16,163 17,739 234
-13   17,500  126.0  16,594 17,211 18,786 16,881 17,418 19,116 247
-14   18,750  135.0  17,790 18,451 20,140 18,097 18,673 20,493 271
-15   20,000  144.1  18,985 19,691 21,493 19,313 19,928 21,870 284
+0    1,250   7.9    1,040  1,080  1,178  1,058  1,092  1,199  29
+1    2,500   17.0   2,237  2,321  2,533  2,276  2,349  2,578  46
+2    3,750   26.1   3,434  3,563  3,888  3,494  3,605  3,957  65
+3    5,000   35.2   4,631  4,804  5,243  4,711  4,861  5,336  80
+4    6,250   44.2   5,828  6,046  6,597  5,928  6,118  6,715  102
+5    7,500   53.3   7,024  7,287  7,951  7,146  7,373  8,093  116
+6    8,750   62.4   8,221  8,528  9,305  8,363  8,629  9,472  139
+7    10,000  71.5   9,417  9,769  10,659 9,580  9,885  10,850 152
+8    11,250  80.6   10,614 11,010 12,013 10,797 11,141 12,228 160
+9    12,500  89.6   11,810 12,251 13,367 12,013 12,396 13,605 172
+10   13,750  98.7   13,006 13,492 14,720 13,230 13,651 14,983 196
+11   15,000  107.8  14,202 14,732 16,074 14,447 14,907 16,360 209
+12   16,250  116.9  15,398 15,973 17,427 15,663 16,162 17,738 230
+13   17,500  126.0  16,593 17,213 18,780 16,880 17,417 19,115 243
+14   18,750  135.0  17,789 18,453 20,133 18,096 18,671 20,492 267
+15   20,000  144.1  18,984 19,693 21,485 19,312 19,926 21,869 279
 ==== ======= ====== ====== ====== ====== ====== ====== ====== ======
 
 Under mismatch the threshold spreads by far more than the DAC's own share. Over 20 fixed-seed samples at tt on
@@ -289,10 +289,10 @@ figures below are from that formula and not from a transient count.
 range  corner output noise f0        code 0, standing code 0 crossings per second
               (mV rms)     (kHz)     (sigma)
 ====== ====== ============ ========= ================ ===============================
-2 us   tt     1.733        1,651     5.33             1.1
-2 us   ss_hot 1.732        1,628     5.01             5.7
-0.5 us tt     2.187        1,782     4.13             358
-0.5 us ss_hot 2.135        1,691     3.99             586
+2 us   tt     1.733        1,650     5.33             1.1
+2 us   ss_hot 1.732        1,628     5.01             5.6
+0.5 us tt     2.187        1,782     4.13             354
+0.5 us ss_hot 2.135        1,691     3.99             581
 ====== ====== ============ ========= ================ ===============================
 
 Code 1 stands at least 7.9 standard deviations up in every case, so the lowest code that noise alone fires
@@ -324,12 +324,12 @@ peaking-time window) with the extracted core. They are project rows.
 figure              range  corner  mean  sd   mean - 3 sd mean + 3 sd limit
 =================== ====== ======= ===== ==== =========== =========== ============
 peak amplitude (mV) 2 us   ss_cold 268.2 4.68 254.1       282.2       240 to 360
-peak amplitude (mV) 2 us   ff_hot  301.3 4.15 288.8       313.8       240 to 360
+peak amplitude (mV) 2 us   ff_hot  301.3 4.15 288.8       313.7       240 to 360
 peak amplitude (mV) 0.5 us ss_cold 263.1 3.44 252.8       273.4       240 to 360
-peak amplitude (mV) 0.5 us ff_hot  296.1 3.24 286.4       305.8       240 to 360
-peaking time (ns)   2 us   ss_cold 2197  17.1 2146        2249        1500 to 2500
+peak amplitude (mV) 0.5 us ff_hot  296.1 3.24 286.4       305.9       240 to 360
+peaking time (ns)   2 us   ss_cold 2197  17.1 2146        2248        1500 to 2500
 peaking time (ns)   2 us   ff_hot  1666  10.7 1634        1698        1500 to 2500
-peaking time (ns)   0.5 us ss_cold 564.5 5.59 547.8       581.3       375 to 625
+peaking time (ns)   0.5 us ss_cold 564.5 5.59 547.8       581.2       375 to 625
 peaking time (ns)   0.5 us ff_hot  449.2 3.52 438.6       459.7       375 to 625
 =================== ====== ======= ===== ==== =========== =========== ============
 
@@ -405,16 +405,16 @@ threshold's line is fitted at each corner; the holder, comparator and hold take 
 ========= ====== ========= ============== ============== ============
 corner    range  peak (mV) peak error (%) held error (%) ``hit`` (ns)
 ========= ====== ========= ============== ============== ============
-tt        2 us   291.3     0.51           0.67           12.1
-tt        0.5 us 290.3     0.20           1.14           13.0
-ss_hot    2 us   274.4     1.41           1.42           19.7
-ss_hot    0.5 us 273.5     2.32           1.00           16.7
-ss_cold   2 us   270.2     0.28           0.25           10.1
-ss_cold   0.5 us 268.8     1.39           0.07           16.3
-ff_cold   2 us   298.0     0.75           1.00           15.3
-ff_cold   0.5 us 298.3     0.34           1.16           10.4
-ff_hot    2 us   301.7     0.23           0.56           15.8
-ff_hot    0.5 us 295.9     0.63           2.28           9.0
+tt        2 us   291.3     0.51           0.67           11.5
+tt        0.5 us 290.3     0.20           1.14           13.8
+ss_hot    2 us   274.4     1.41           1.41           21.1
+ss_hot    0.5 us 273.5     2.32           0.99           17.1
+ss_cold   2 us   270.2     0.28           0.25           11.5
+ss_cold   0.5 us 268.8     1.39           0.07           17.6
+ff_cold   2 us   298.0     0.75           1.00           13.7
+ff_cold   0.5 us 298.3     0.33           1.17           11.0
+ff_hot    2 us   301.7     0.23           0.56           14.2
+ff_hot    0.5 us 295.9     0.63           2.28           9.6
 ========= ====== ========= ============== ============== ============
 
 The limits are 5 % for the peak and the held top and 50 ns for ``hit``, and both ranges meet them at every

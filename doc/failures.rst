@@ -409,5 +409,5 @@ CI over its CPU budget with the faster peak detector
    The 5 ns tracking loop of the peak detector made every chain bench take more steps, 13 % more on a pulse
    bench and 21 % more on a hold bench alone, and the clean-clone run took 240 CPU minutes. The ``pulse`` and
    ``peak`` benches now force a step of a 100th of the peaking time instead of a 200th, which moves the peak by
-   0.01 %, the peaking time by 0.05 ns and the undershoot by 0.0001 % points at tt and ss_cold, and halves the
-   pulse bench's cost.
+   0.01 %, the peaking time by 0.02 ns and the undershoot by 0.0001 % points at tt and ss_cold, and halves the
+   pulse bench's cost. The next clean-clone run took 195 CPU minutes.

@@ -64,7 +64,7 @@ listed with their reasons in `signoff/pending`.
 
 | row | limit | range | tt | worst (corner) | met |
 |---|---|---|---|---|---|
-| peak amplitude, 40,000 e | 240 to 360 mV | 2 us | 292.7 mV | 269.3 mV (ss_cold), 302.4 mV (ff_hot) | yes |
+| peak amplitude, 40,000 e | 240 to 360 mV | 2 us | 292.7 mV | 269.4 mV (ss_cold), 302.4 mV (ff_hot) | yes |
 | peak amplitude, 40,000 e | 240 to 360 mV | 0.5 us | 289.3 mV | 264.7 mV (ss_cold), 297.3 mV (ff_hot) | yes |
 | peaking time | 1500 to 2500 ns | 2 us | 1903 ns | 1632 ns (ff_cold), 2203 ns (ss_hot) | yes |
 | peaking time | 375 to 625 ns | 0.5 us | 499 ns | 443 ns (ff_cold), 567 ns (ss_hot) | yes |
@@ -73,8 +73,8 @@ listed with their reasons in `signoff/pending`.
 | undershoot, 40,000 e | at most 3 % | 0.5 us | 0.00 % | 0.02 % (ss_cold) | yes |
 | undershoot, 4,000 e | at most 3 % | 0.5 us | 0.18 % | 0.25 % (ff_hot) | yes |
 | ENC, 3 pF and 100 pA | at most 300 e (ss_hot) | 2 us | | 249.3 e (ss_hot) | yes |
-| ENC, 3 pF and 100 pA | at most 400 e (ss_hot) | 0.5 us | | 313.1 e (ss_hot) | yes |
-| ENC, stretch | at most 200 e (tt) | 2 us | 234.6 e | | no |
+| ENC, 3 pF and 100 pA | at most 400 e (ss_hot) | 0.5 us | | 313.0 e (ss_hot) | yes |
+| ENC, stretch | at most 200 e (tt) | 2 us | 234.5 e | | no |
 | CSA phase margin, 1 to 5 pF | at least 55 deg | both | 87.9 deg (1 pF, 2 us) | 81.4 deg (ss_cold, 1 pF, 2 us) | yes |
 | shaper phase margin | at least 55 deg | both | 106.0 deg (0.5 us) | 101.8 deg (ff_cold, 0.5 us) | yes |
 | integrator phase margin | at least 55 deg | both | 82.1 deg (0.5 us) | 80.9 deg (ff_hot, 0.5 us) | yes |
@@ -82,12 +82,12 @@ listed with their reasons in `signoff/pending`.
 | restorer phase margin | at least 55 deg | both | 89.9 deg | 89.8 deg (ff_hot, 2 us) | yes |
 | start-up, peak 5 ms after the supply ramp | 240 to 360 mV | 2 us | 292.7 mV | 268.9 mV (ss_cold), 302.4 mV (ff_hot) | yes |
 | power, idle, with the three hit-detection cells | at most 0.72 mW (tt) | 0.5 us | 0.676 mW | | yes |
-| undershoot, 20 mismatch samples | at most 3 % | 0.5 us | | 0.85 % | yes |
+| undershoot, 20 mismatch samples | at most 3 % | 0.5 us | | 0.86 % | yes |
 | output baseline, 20 mismatch samples (project row) | 0.3 to 0.6 V | 0.5 us | | 347 to 436 mV | yes |
 | output baseline, 20 mismatch samples at ss_cold and ff_hot (project row) | 0.3 to 0.6 V | both | | 312 mV (ss_cold) to 473 mV (ff_hot) | yes |
 | peak, 20 mismatch samples (project row) | 240 to 360 mV | 0.5 us | | 283.1 to 293.5 mV | yes |
-| peak, mean and 3 sd of 20 mismatch samples (project rows) | 240 to 360 mV | both | | 252.8 mV (ss_cold, 0.5 us), 313.8 mV (ff_hot, 2 us) | yes |
-| peaking time, mean and 3 sd of 20 mismatch samples (project row) | 1500 to 2500 ns | 2 us | | 1634 ns (ff_hot), 2249 ns (ss_cold) | yes |
+| peak, mean and 3 sd of 20 mismatch samples (project rows) | 240 to 360 mV | both | | 252.8 mV (ss_cold, 0.5 us), 313.7 mV (ff_hot, 2 us) | yes |
+| peaking time, mean and 3 sd of 20 mismatch samples (project row) | 1500 to 2500 ns | 2 us | | 1634 ns (ff_hot), 2248 ns (ss_cold) | yes |
 | peaking time, mean and 3 sd of 20 mismatch samples (project row) | 375 to 625 ns | 0.5 us | | 439 ns (ff_hot), 581 ns (ss_cold) | yes |
 | baseline spread, stretch | none | 0.5 us | 23.3 mV sigma | | |
 | INL, 4,000 to 40,000 e, stretch | at most 1 % | both | 0.07 % | | yes |
@@ -110,7 +110,7 @@ at every corner unless a row says otherwise.
 | threshold step between adjacent codes, every corner | above 0 | 9.04 mV least (ff_hot) |
 | charge that fires `hit`, codes 0, 7 and 15, both ranges (`make firing`, datasheet goal) | within 15 % of nominal | 95 to 109 % |
 | the same, code 15, 20 samples at tt, 0.5 us, mean less 3 sd (`make firing`) | 85 % of nominal at least | 82.6 %, and code 0 holds `hit` high on 5 samples; pending |
-| charge to `hit` rising, code 0, 4,000 and 40,000 e | | 261 to 830 ns and 159 to 340 ns |
+| charge to `hit` rising, code 0, 4,000 and 40,000 e | | 255 to 790 ns and 155 to 340 ns |
 | five 40,000 electron hits at 31 kHz, code 3, 2 us range, each fires once | every hit | met |
 | held less its released level against `out`, 4,000 e | within 2 % of the 40,000 e peak | 0.38 % (ff_hot, 2 us) |
 | held less its released level against `out`, 40,000 e | within 2 % | 0.48 % (ss_hot, 0.5 us) |
@@ -119,7 +119,7 @@ at every corner unless a row says otherwise.
 | release quiet, codes 0 and 15: `hit` stays low, `out` moves | no edge, at most 1 % | met, 0.25 % (ff_cold) |
 | baseline holder, 5 ms after the supply ramp and 3 ms after each `rng` toggle: `hit` low and code 0 fires on twice its threshold | every case | met |
 | model's held top against the transistors' | at most 5 % | 2.28 % (ff_hot, 0.5 us) |
-| model's rise of `hit` against the transistors' | within 50 ns | 19.7 ns (ss_hot, 2 us) |
+| model's rise of `hit` against the transistors' | within 50 ns | 21.1 ns (ss_hot, 2 us) |
 
 The lowest code that the output noise crosses less than once a second, by Rice's formula on `.noise` of the chain
 from 1 Hz and the nominal threshold, is code 1 on both ranges at tt and ss_hot. Code 0 lies 5.3 standard
@@ -141,12 +141,12 @@ extracted core.
 | figure | range | corner | mean | sd | mean - 3 sd | mean + 3 sd | limit |
 |---|---|---|---|---|---|---|---|
 | peak amplitude (mV) | 2 us | ss_cold | 268.2 | 4.68 | 254.1 | 282.2 | 240 to 360 |
-| peak amplitude (mV) | 2 us | ff_hot | 301.3 | 4.15 | 288.8 | 313.8 | 240 to 360 |
+| peak amplitude (mV) | 2 us | ff_hot | 301.3 | 4.15 | 288.8 | 313.7 | 240 to 360 |
 | peak amplitude (mV) | 0.5 us | ss_cold | 263.1 | 3.44 | 252.8 | 273.4 | 240 to 360 |
-| peak amplitude (mV) | 0.5 us | ff_hot | 296.1 | 3.24 | 286.4 | 305.8 | 240 to 360 |
-| peaking time (ns) | 2 us | ss_cold | 2197 | 17.1 | 2146 | 2249 | 1500 to 2500 |
+| peak amplitude (mV) | 0.5 us | ff_hot | 296.1 | 3.24 | 286.4 | 305.9 | 240 to 360 |
+| peaking time (ns) | 2 us | ss_cold | 2197 | 17.1 | 2146 | 2248 | 1500 to 2500 |
 | peaking time (ns) | 2 us | ff_hot | 1666 | 10.7 | 1634 | 1698 | 1500 to 2500 |
-| peaking time (ns) | 0.5 us | ss_cold | 564.5 | 5.59 | 547.8 | 581.3 | 375 to 625 |
+| peaking time (ns) | 0.5 us | ss_cold | 564.5 | 5.59 | 547.8 | 581.2 | 375 to 625 |
 | peaking time (ns) | 0.5 us | ff_hot | 449.2 | 3.52 | 438.6 | 459.7 | 375 to 625 |
 
 Every sample's baseline lies between 312 and 473 mV at those corners. At the crossings where the peaking time's
@@ -209,8 +209,8 @@ The tests run the measurement code's tcltest suite and then `signoff run` on eac
 samples and prints its verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 item that failed is listed in `signoff/pending`, the list of what is not met or not built yet, which CI prints.
 ngspice, tclsh, Magic, netgen and the SKY130 kit under `$PDK_ROOT` are needed too. One run of `.ci/run` on a clean
-clone took 30.2 minutes of wall time on 8 cores and 188 minutes of CPU time (user and system, as `time`
-gave them), so a 2-core machine needs about 95 minutes.
+clone took 32.9 minutes of wall time on 8 cores and 195 minutes of CPU time (user and system, as `time`
+gave them), so a 2-core machine needs about 100 minutes.
 
 Runs too long for CI have their own configurations under `runs/` and are recorded in `doc/records.rst`:
 
