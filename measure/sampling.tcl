@@ -68,13 +68,7 @@ proc sampling::settling {times held level band close end} {
     if {$outside == $last} {
         return $end
     }
-
-    # Held may pass its level between the two samples, so the crossing is taken on the edge of the band
-    # on the outside sample's side.
-    lassign [lrange $times $outside $outside+1] t0 t1
-    lassign [lrange $held $outside $outside+1] v0 v1
-    set edge [expr {$v0 > $level ? $level + $band : $level - $band}]
-    expr {$t0 + ($t1 - $t0) * ($edge - $v0) / ($v1 - $v0)}
+    waveform::band_entry $times $held $level $band $outside
 }
 
 proc sampling::measure {record} {

@@ -414,6 +414,15 @@ proc waveform::window_end {pulse} {
 
 # Out must lie inside the band over the 1 us baseline window of the next charge, so that a record too short
 # to settle fails rather than reads low.
+# Time where a record enters the band of half-width band around level after its sample at index, which lies
+# outside it. The edge is the one on that sample's side, since the next sample may lie across the level.
+proc waveform::band_entry {times values level band index} {
+    lassign [lrange $times $index $index+1] t0 t1
+    lassign [lrange $values $index $index+1] v0 v1
+    set edge [expr {$v0 > $level ? $level + $band : $level - $band}]
+    expr {$v0 == $v1 ? $t1 : $t0 + ($t1 - $t0) * ($edge - $v0) / ($v1 - $v0)}
+}
+
 proc waveform::recovery {times values start next band} {
     variable baseline_window
     set baseline [mean $times $values [expr {$start - $baseline_window}] $start]
@@ -446,14 +455,7 @@ proc waveform::recovery {times values start next band} {
                 [format %.3g [expr {1e3 * $band}]] mV"
         }
 
-        # crossing into the band after the last sample outside it
-        # The edge is the one on the outside sample's side, since the next sample may lie across the baseline.
-        lassign [lrange $times $outside $outside+1] t0 t1
-        lassign [lrange $values $outside $outside+1] v0 v1
-        set d0 [expr {$v0 - $baseline}]
-        set d1 [expr {$v1 - $baseline}]
-        set edge [expr {$d0 > 0 ? $band : -$band}]
-        set settled [expr {$d0 == $d1 ? $t1 : $t0 + ($t1 - $t0) * ($d0 - $edge) / ($d0 - $d1)}]
+        set settled [band_entry $times $values $baseline $band $outside]
     }
     dict create baseline $baseline excursion $excursion settling [expr {$settled - $start}] \
         shift [expr {[mean $times $values $quiet $next] - $baseline}]

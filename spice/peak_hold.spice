@@ -27,7 +27,7 @@ xpull pull pull vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.5 ad=0.29 as=0.29 pd
 xcharge hold pull vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ high Vt for leakage, eight times the diode for a 5 ns tracking time
 
 * At balance the two copies cancel and pull would creep up for tens of microseconds with the charge device
-* still on, so some 100 nA more returns pull to vdd once out falls below held.
+* still on, so some 100 nA more returns pull to vdd once out falls below the sense follower.
 xbleed pull bp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * hold capacitor
@@ -38,7 +38,7 @@ xfollow_tail follow_common bp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.5
 xfollow_plus follow_left hold follow_common follow_common sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ W/L 8, weak inversion, so the drains' difference makes little offset
 xfollow_minus held held follow_common follow_common sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xfollow_diode follow_left follow_left vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low Vt puts the diode near held's baseline
-xfollow_mirror held follow_left vss vss sky130_fd_pr__nfet_01v8_lvt w=7.85 l=2 ad=2.28 as=2.28 pd=16.28 ps=16.28 $ 2 % weak, so a released held sits within 2 mV of the detector's own level and its slow final lift stays small
+xfollow_mirror held follow_left vss vss sky130_fd_pr__nfet_01v8_lvt w=7.85 l=2 ad=2.28 as=2.28 pd=16.28 ps=16.28 $ 2 % weak, as in the sense follower, so held and the detector's input share one offset
 
 * sense follower, half of the output follower at its current density
 * Its offset and gain match the output follower's, so held less its released level keeps the peak.
