@@ -376,7 +376,8 @@ Held amplitude under mismatch
    level fell short of the peak by the difference. Over 20 samples at ss_cold (``make hold_mismatch``) the
    error reached 7.2 %, 8.8 % at three standard deviations. ``release`` now returns the node to a floor 60 mV
    under the copy, and once it falls the detector lifts the node to ``out``, so the released level and the top
-   carry the same offsets.
+   carry the same offsets. The floor first stood on 60 kohm at 1 uA, whose 120 ns time constant on the hold
+   capacitor stretched the release to 1.25 us at ss_cold. It now stands on 20 kohm at 3 uA.
 
 Detector too slow without the follower's lag
    With the sense follower unloaded the 40,000 electron top on the 0.5 us range fell 5 % short, and with it
