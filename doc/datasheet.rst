@@ -54,9 +54,10 @@ ADC has sampled it.
 * ``peak_hold``: a detector charges a 2 pF hold node one way until a sense follower reaches ``out``. The sense
   follower is a half-size copy of the follower that drives ``held``, and nothing outside loads it, so the
   ADC's sample cannot reach the detector. ``release``, slowed by starved inverters inside the IP, returns the
-  node to a floor 60 mV under ``baseline_copy``, which nothing else uses, so a release never moves ``out`` or
-  the threshold. Once ``release`` falls the detector lifts the node to ``out``, so the released level and the
-  peak carry the same offsets.
+  node to a floor under ``baseline_copy``, which nothing else uses, so a release never moves ``out`` or the
+  threshold. The floor is 20 kohm of poly carrying three units of the PTAT current, 60 mV at tt. Once
+  ``release`` falls the detector lifts the node to ``out``, so the released level and the peak carry the same
+  offsets.
 
 The range pin moves every pole and zero together. It switches Cf and Cpz banks, a section of Rs, and the
 integrator's switched transconductor units, so both ranges share one signal path. There is no logic.
@@ -71,7 +72,9 @@ pin                   direction description
 ``out``               output    pulse to the ADC, 2 pF sampling load
 ``rng``               input     1.8 V CMOS level; 0 selects 2 us, 1 selects 0.5 us
 ``thr0`` to ``thr3``  input     1.8 V CMOS levels, code = thr0 + 2 thr1 + 4 thr2 + 8 thr3; gates only
-``hit``               output    1.8 V CMOS, high while ``out`` is above its baseline by more than the threshold
+``hit``               output    1.8 V CMOS, high while ``out`` is above its baseline by more than the threshold;
+                                it can rise while the chain starts, so take no hit as valid in the first 5 ms
+                                after the supply ramp
 ``held``              output    the highest ``out`` since ``release`` last fell, for the ADC's 2 pF
 ``release``           input     1.8 V CMOS level; high clears ``held``, which returns to the baseline as it falls
 ``iref``              input     PTAT reference current sunk into the IP, 1.0 uA at 27 C
@@ -148,11 +151,12 @@ Hit detection and peak hold
 A read runs as follows. The charge arrives, and ``hit`` rises once ``out`` stands above its baseline by more than
 the threshold, 0.16 to 1.02 us later (table below). ``held`` follows ``out`` up to its peak and keeps it. The
 microcontroller wakes on ``hit``, waits at least one peaking time after ``hit`` rises so that ``out`` has peaked,
-samples ``held`` and then pulses ``release``. Within 0.8 us of its rising edge ``held`` rests some 80 to 90 mV
-under the baseline, and when it falls ``held`` rises back to the baseline within about 0.4 us (the benches hold
-each pulse for 2 us). ``hit`` falls when ``out`` falls back through the threshold less the comparator's
-hysteresis of about 3 mV. ``held`` keeps the highest ``out`` since the last release, so of two hits before a
-release it gives the larger.
+samples ``held`` and then pulses ``release``. Within 0.8 us of its rising edge ``held`` rests under the
+baseline, some 80 to 90 mV at tt, deeper at slow and hot corners and shallower at fast and cold ones, because
+the floor follows the poly resistors and the PTAT current. When ``release`` falls ``held`` rises back to the
+baseline within about 0.4 us (the benches hold each pulse for 2 us). ``hit`` falls when ``out`` falls back
+through the threshold less the comparator's hysteresis of about 3 mV. ``held`` keeps the highest ``out`` since
+the last release, so of two hits before a release it gives the larger.
 
 Any level of the hold node above ``out`` is an operating point of the detector, so ``held`` is undefined from
 power-up until the first release. ``release`` is therefore held high from power-up until the first read, as
@@ -344,11 +348,12 @@ Range change and start-up
 The supply may rise from zero in 10 us. The bias bridges open some 2 ms later, and a pulse 5 ms after the
 ramp meets the peak window at every corner (row above). When ``rng`` changes while the chain works, ``out``
 swings by up to 306 mV and returns within 1 % of a 40,000 electron peak of its baseline after 1.6 to 2.8 ms,
-so a system that changes the range should wait about 3 ms before it takes a hit as valid. These figures come
-from ``make range_change`` at tt and ss_hot on the schematic; the records of the long runs give them in full.
-The baseline holder follows both the start-up and the range change: 5 ms after the ramp and 3 ms after each
-toggle ``hit`` is low and code 0 fires on twice its threshold, at every corner (``startup`` and ``toggle``
-benches of the run above).
+so a system that changes the range should wait about 3 ms before it takes a hit as valid. ``hit`` can also
+rise while the chain starts, so a system takes no hit as valid in the first 5 ms after the supply ramp. The
+range-change figures come from ``make range_change`` at tt and ss_hot on the schematic, and the records of the
+long runs give them in full. The baseline holder follows both the start-up and the range change: 5 ms after
+the ramp and 3 ms after each toggle ``hit`` is low and code 0 fires on twice its threshold, at every corner
+(``startup`` and ``toggle`` benches of the run above).
 
 Count rate
 ----------

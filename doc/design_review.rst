@@ -279,7 +279,7 @@ The design departs from the plan where simulation showed it wrong.
   1,250 electrons times the gain, because the comparator fires that far above its reference on a pulse that
   only just crosses it. The firing charge then lies within 95 to 109 % of nominal at every corner.
 * The peak detector compares ``out`` with a sense follower, a half-size copy of the output follower that
-  nothing outside loads, and ``release`` returns the hold node to a floor 60 mV under the baseline copy, from
+  nothing outside loads, and ``release`` returns the hold node to a floor under the baseline copy, from
   which the detector lifts it to ``out`` once ``release`` falls. Compared with ``held`` itself, an ADC
   capacitor left at ``vss`` pulled ``held`` under ``out`` and the hold node gained 28 % of the peak. Released
   onto the copy, the offsets of the copy, the detector and the follower stood in ``held``'s amplitude, 8.8 %

@@ -32,9 +32,9 @@ electrons times the chain's gain. `discriminator` holds a copy of the output's b
 slew-limited transconductor that never stops tracking, and compares `out` with that copy plus the threshold, with
 about 3 mV of hysteresis, to drive `hit`. `peak_hold` charges a 2 pF hold node one way until a sense follower,
 a copy of the follower that drives `held` which nothing outside loads, reaches `out`. `release` returns the node
-to a floor 60 mV under a second copy of the baseline that nothing else uses, and once it falls the detector lifts
-the node to `out`, so the released level and the peak carry the same offsets and the ADC's sample cannot charge
-the node.
+to a floor under a second copy of the baseline that nothing else uses, and once it falls the detector lifts the
+node to `out`, so the released level and the peak carry the same offsets and the ADC's sample cannot charge the
+node.
 
 ## Ports
 
@@ -44,9 +44,9 @@ the node.
 | `out` | output | pulse to the ADC, 2 pF sampling load |
 | `rng` | input | 1.8 V CMOS level; 0 selects 2 us, 1 selects 0.5 us |
 | `thr0` to `thr3` | input | 1.8 V CMOS levels, threshold code = thr0 + 2 thr1 + 4 thr2 + 8 thr3; gates only |
-| `hit` | output | 1.8 V CMOS, high while `out` stands above the baseline by more than the threshold; drives 0.5 pF |
+| `hit` | output | 1.8 V CMOS, high while `out` stands above the baseline by more than the threshold; drives 0.5 pF; it can rise while the chain starts, so a system takes no hit as valid in the first 5 ms after the supply ramp |
 | `held` | output | the highest level of `out` since the last release, for the ADC's 2 pF; valid from one peaking time after `hit` rises until `release` |
-| `release` | input | 1.8 V CMOS, high pulls `held` some 80 to 90 mV under the baseline within 1 us, and its fall returns `held` to the baseline; hold it high from power-up until the first read |
+| `release` | input | 1.8 V CMOS, high pulls `held` under the baseline within 1 us, some 80 to 90 mV at tt, deeper at slow and hot corners and shallower at fast and cold ones because the floor follows the poly resistors and the PTAT current, and its fall returns `held` to the baseline; hold it high from power-up until the first read |
 | `iref` | input | PTAT reference current sunk into the IP, 1.0 uA at 27 C |
 | `vdd`, `vss` | supply | 1.62 to 1.98 V, ground |
 
